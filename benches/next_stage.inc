@@ -1,0 +1,27 @@
+* Next stage load
+* One bottom-plate-sampled 1 pF network per channel and side.
+* The plate on the vcm side opens at the next-stage edge, which freezes the
+* charge, and the plate on the output side follows at the other channel's edge.
+cwire_na next_a 0 30f
+cwire_nb next_b 0 30f
+xinv_a next_a next_a_b vdd 0 stage_inv
+xinv_b next_b next_b_b vdd 0 stage_inv
+xsap voutp nsa_ip nsa_tp next_a next_b next_b_b ref 0 stage_side
+xsan voutn nsa_in nsa_tn next_a next_b next_b_b ref 0 stage_side
+xsbp voutp nsb_ip nsb_tp next_b next_a next_a_b ref 0 stage_side
+xsbn voutn nsb_in nsb_tn next_b next_a next_a_b ref 0 stage_side
+vref ref 0 1.7
+
+.subckt stage_side out plate_in plate_ref own other other_b ref vss
+xc plate_in plate_ref cap_cmim w=25.8u l=25.8u
+xsref plate_ref own ref vss sg13_hv_nmos w=10u l=0.6u
+xsin out other_b plate_in vss sg13_hv_nmos w=50u l=0.6u
+xrin plate_in other ref vss sg13_hv_nmos w=10u l=0.6u
+xrref plate_ref other ref vss sg13_hv_nmos w=10u l=0.6u
+.ends stage_side
+
+.subckt stage_inv a y vdd vss
+xn y a vss vss sg13_hv_nmos w=4u l=0.6u
+xp y a vdd vdd sg13_hv_pmos w=8u l=0.5u
+.ends stage_inv
+

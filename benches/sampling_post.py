@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Channel offsets and sampling skew from the sampling testbench."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from cotter import held  # noqa: E402
+
+# Schedule of benches/sampling.sp, in seconds
+SLOPE = 80e6
+PHASES = {"zero": (370e-9, 410e-9), "rising": (430e-9, 470e-9), "falling": (490e-9, 530e-9)}
+READ_DELAY = 0.4e-9
+SAMPLE_LEAD = 14e-9
+
+
+def channel(data, clock, prefix, threshold):
+    value = (data[f"{prefix}_ip"] - data[f"{prefix}_tp"]) - (data[f"{prefix}_in"] - data[f"{prefix}_tn"])
+    edges, values = held.held_samples(data["time"], data[clock], value, threshold, READ_DELAY)
+    means = {}
+    for phase, (start, stop) in PHASES.items():
+        pick = (edges >= start) & (edges <= stop)
+        if pick.sum() < 2:
+            raise SystemExit(f"sampling_post: fewer than two {phase} samples on {prefix}")
+        means[phase] = float(values[pick].mean())
+    return means
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    data = held.read_wrdata(run_dir / "sampling.txt")
+    threshold = float(np.max(data["next_a"])) / 2
+    a = channel(data, "next_a", "nsa", threshold)
+    b = channel(data, "next_b", "nsb", threshold)
+
+    # Offsets from the zero input
+    print(f"offset_a_mv = {a['zero'] * 1e3:.4f}")
+    print(f"offset_b_mv = {b['zero'] * 1e3:.4f}")
+    print(f"offset_diff_mv = {(b['zero'] - a['zero']) * 1e3:.4f}")
+
+    # Sampling instant against the sawtooth zero, from both slopes
+    delay_a = (a["rising"] - a["falling"]) / (2 * SLOPE)
+    delay_b = (b["rising"] - b["falling"]) / (2 * SLOPE)
+    print(f"delay_a_ps = {delay_a * 1e12:.3f}")
+    print(f"delay_b_ps = {delay_b * 1e12:.3f}")
+    print(f"skew_ps = {(delay_b - delay_a) * 1e12:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""cotter-track measurement code."""
