@@ -12,7 +12,8 @@ from cotter import held  # noqa: E402
 
 # Schedule of benches/sampling.sp, in seconds
 SLOPE = 80e6
-PHASES = {"zero": (370e-9, 410e-9), "rising": (430e-9, 470e-9), "falling": (490e-9, 530e-9)}
+# Windows on the next-stage edges, which follow the sampling instants by about 14 ns
+PHASES = {"zero": (290e-9, 330e-9), "rising": (334e-9, 370e-9), "falling": (374e-9, 410e-9)}
 READ_DELAY = 0.4e-9
 SAMPLE_LEAD = 14e-9
 
