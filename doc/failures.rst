@@ -52,3 +52,57 @@ fixed-seed samples at tt the full offset was -7.5, 5.5 and 48 uV, and a 50 uV
 input was decided wrongly on two of them. A larger latch input pair made the
 memory of the previous frame worse (about -150 uV) and was taken back. This is
 still open.
+
+Sampling skew from the divider's clock load
+-------------------------------------------
+
+The first lean clock generator drove its delay line and the divider's clocked
+gates from the same clk_b node. The divider's state changes each cycle, so the
+load on clk_b did too, and samp fell about 8 ps later in A's frames than in B's
+(edges bench on the sampling testbench, tt). The sampling testbench measured a
+systematic skew of -4.85 ps without mismatch. The delay line now has an input
+inverter of its own. The alternation of samp dropped to the 2 ps resolution of
+that run, and the skew without mismatch became +2.0 ps on the same schedule.
+The rest of the skew has not been traced.
+
+Slow settling at the slow corners
+---------------------------------
+
+The settle testbench gives 6.5 ns at tt and 4.3 ns at ff_cold, but 16.1 ns at
+ss_hot and 14.9 ns at ss_cold against 8 ns. The loops testbench gives beta
+times GBW of about 155 MHz at tt against 300 MHz planned, because the switch
+junctions on the summing node and the next stage's 1 pF lower beta to about 0.5.
+The next stage then samples an output that has not settled, which is why the
+sfdr row is not met at every corner. This is still open.
+
+Large weight of node g after the sampling instant
+-------------------------------------------------
+
+After samp opens, node g stays on the top plates until the steering switches
+open, so the held value takes a share a = Cg/(Cs + Ctop + Cg) of the input's
+change in that time. The plan took Cg as about 100 fF. With 100 um steering
+switches whose PMOS bodies sit on g, Cg is several hundred femtofarads and a is
+near one third, so any difference between the steering edges of A and B becomes
+skew. The steering edges come 342 ps after samp at tt (row steer_lag_max asks
+for 300 ps at most). This is still open.
+
+Start-up figure read as a unit error
+------------------------------------
+
+At ss_cold the bias settles within 1 ns of the end of a ramp, and the startup
+testbench prints start_us = 0.001. The sign-off command took so small a figure
+for one printed in the wrong unit and did not judge it. The figure is right, so
+the bench lists start_us under as_printed.
+
+Top testbench still too slow for CI
+-----------------------------------
+
+With every block at transistor level the circuit has about 530 transistors.
+Alone, a 220 ns run of the settle testbench took 104 s of CPU for 3920 time
+points and 14025 iterations (ngspice rusage), about 0.47 s a nanosecond, so the
+2.8 us top testbench was expected to take about 25 minutes. In the CI run on a
+clean clone the eight top runs (four corners and four mismatch samples) ran side
+by side on the 8 cores and none had finished after 87 minutes, so the run is
+at least three times slower when eight share the machine. The top testbench has
+no figure yet and its rows stand in the pending list. Still open: fewer devices
+in the clock and logic paths, a shorter schedule, or fewer time points.

@@ -4,26 +4,26 @@
 + trka trka_b trkb trkb_b vbn vbp vrefn vrefp vcm vdd vss
 
 * sampling capacitors, 1 pF each
-xcap tap bap cap_cmim w=25.8u l=25.8u
+xcap tap bap cap_cmim w=25.8u l=25.8u ; 1 pF keeps 2kT/C near 1e-8 V2
 xcan tan ban cap_cmim w=25.8u l=25.8u
 xcbp tbp bbp cap_cmim w=25.8u l=25.8u
 xcbn tbn bbn cap_cmim w=25.8u l=25.8u
 
 * shared sampling switch, gp to gn
 * 80 ohm across, so 40 ohm in each half of the 150 ps tracking constant
-xsn gp samp gn vss sg13_hv_nmos w=80u l=0.6u
-xsp gp samp_b gn vdd sg13_hv_pmos w=80u l=0.5u
+xsn gp samp gn vss sg13_hv_nmos w=80u l=0.6u ; with xsp 80 ohm across at x_cm
+xsp gp samp_b gn vdd sg13_hv_pmos w=80u l=0.5u ; same width so the two charges partly cancel
 
 * vcmx switches, common mode only
-xcnp gp cm vcmx vss sg13_hv_nmos w=10u l=0.6u
+xcnp gp cm vcmx vss sg13_hv_nmos w=10u l=0.6u ; sets the common mode only, small
 xcpp gp cm_b vcmx vdd sg13_hv_pmos w=10u l=0.5u
 xcnn gn cm vcmx vss sg13_hv_nmos w=10u l=0.6u
 xcpn gn cm_b vcmx vdd sg13_hv_pmos w=10u l=0.5u
 
 * steering switches, top plate to g
-* 45 ohm each; the PMOS body sits on g, which halves its Ron
-xtanp tap sta gp vss sg13_hv_nmos w=100u l=0.6u
-xtapp tap sta_b gp gp sg13_hv_pmos w=100u l=0.5u
+* 48 ohm each. The PMOS body sits on g, which halves its Ron.
+xtanp tap sta gp vss sg13_hv_nmos w=100u l=0.6u ; 96 ohm alone at x_cm
+xtapp tap sta_b gp gp sg13_hv_pmos w=100u l=0.5u ; 98 ohm alone with its body on g
 xtann tan sta gn vss sg13_hv_nmos w=100u l=0.6u
 xtapn tan sta_b gn gn sg13_hv_pmos w=100u l=0.5u
 xtbnp tbp stb gp vss sg13_hv_nmos w=100u l=0.6u
@@ -33,7 +33,7 @@ xtbpn tbn stb_b gn gn sg13_hv_pmos w=100u l=0.5u
 
 * summing-node switches, top plate to the OTA input
 * 120 ohm, small against the OTA's output resistance in the loop
-xuanp tap suma xp vss sg13_hv_nmos w=50u l=0.6u
+xuanp tap suma xp vss sg13_hv_nmos w=50u l=0.6u ; half the steering width, not in the tracking path
 xuapp tap suma_b xp vdd sg13_hv_pmos w=50u l=0.5u
 xuann tan suma xn vss sg13_hv_nmos w=50u l=0.6u
 xuapn tan suma_b xn vdd sg13_hv_pmos w=50u l=0.5u
@@ -44,8 +44,8 @@ xubpn tbn sumb_b xn vdd sg13_hv_pmos w=50u l=0.5u
 
 * output switches, bottom plate to the OTA output while the channel holds
 * 110 ohm over the output range
-xoanp bap trkb outp vss sg13_hv_nmos w=50u l=0.6u
-xoapp bap trkb_b outp vdd sg13_hv_pmos w=50u l=0.5u
+xoanp bap trkb outp vss sg13_hv_nmos w=50u l=0.6u ; 160 ohm at the top of the swing
+xoapp bap trkb_b outp vdd sg13_hv_pmos w=50u l=0.5u ; carries the bottom of the swing
 xoann ban trkb outn vss sg13_hv_nmos w=50u l=0.6u
 xoapn ban trkb_b outn vdd sg13_hv_pmos w=50u l=0.5u
 xobnp bbp trka outp vss sg13_hv_nmos w=50u l=0.6u

@@ -25,7 +25,41 @@ decisions for each bit.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic simulations (no layout is drawn yet) with the
+sign-off command on this machine. The four corners are tt (3.3 V, 27 C),
+ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C).
+Rows marked open stand in `signoff/pending` with their reason.
+
+| Row | Limit | Figure | Corner | Run | Status |
+|---|---|---|---|---|---|
+| sfdr_typ | at least 66 dB | no figure yet | tt | top | open |
+| sfdr | at least 60 dB | no figure yet | every corner | top | open |
+| spur_mismatch | at most -63 dBc | no figure yet | 4 samples | top | open |
+| cal_cycles_mismatch | at most 128 | no figure yet (82 in the co-simulation smoke deck) | 4 samples | top | open |
+| gain_mismatch, gain_mismatch_mismatch | at most 0.1% | no figure yet | every corner, 4 samples | top | open |
+| power | at most 20 mW | no figure yet | tt | top | open |
+| trim_step (the design's own) | 0.4 to 1.2% | no figure yet (0.75% with an ideal OTA in a first check of the array) | every corner | top | open |
+| offset_difference (the design's own) | at most 0.1 mV, one sigma | 1.34 and 1.83 mV on two samples, 0 without mismatch | tt, 2 samples | sampling | open |
+| skew (the design's own) | at most 1 ps, one sigma | 2.0 ps without mismatch | tt | sampling | not judged yet |
+| settle | at most 8 ns | 6.5 / 16.1 / 14.9 / 4.3 ns | tt / ss_hot / ss_cold / ff_cold | settle | open |
+| ota_pm | at least 60 deg | 83.2 worst | ss_hot | loops | met |
+| boost_n_pm | at least 45 deg | 54.5 worst | ff_cold | loops | met |
+| boost_p_pm | at least 45 deg | 58.3 worst | ff_cold | loops | met |
+| cmfb_pm | at least 45 deg | 86.5 worst | ss_hot | loops | met |
+| preamp_pm | at least 45 deg | 75.5 worst | ff_cold | loops | met |
+| bias_startup | at most 2 us | 0.001 worst | ss_cold | startup | met |
+| snr_estimate (an estimate from .noise) | at least 62 dB | 62.7 worst, 63.8 at tt | ss_hot | noise | met |
+| x_window (the design's own) | at least 100 mV | 200.7 worst | ff_cold | loops | met |
+| swing_margin (the design's own) | at least 150 mV | 13.7 worst, 56.9 at tt | ss_hot | loops | open |
+| clock_order (the design's own) | at least 200 ps | 136.8 worst, 203.4 at tt | ff_cold | settle | open |
+| nonoverlap (the design's own) | at least 300 ps | 251.1 worst, 368.5 at tt | ff_cold | settle | open |
+| steer_lag (the design's own) | at least 100 ps | 227.6 worst | ff_cold | settle | met |
+| steer_lag_max (the design's own) | at most 300 ps | 482.2 worst, 342 at tt | ss_hot | settle | open |
+| cm_lead (the design's own) | at least 100 ps | 80.1 worst, 136.5 at tt | ff_cold | settle | open |
+| cm_lead_max (the design's own) | at most 300 ps | 212.8 worst | ss_hot | settle | met |
+
+The model, the logic bench and flow, the drawn core and the planted faults are
+not built yet, so their rows are open too.
 
 ## Getting started
 
@@ -47,8 +81,11 @@ make test
 ```
 
 Both install the Python packages of `requirements.txt` with pip and compile
-`rtl/cal_fsm.sv` for ngspice's d_cosim first. A whole `make test` takes about
-CI_MINUTES minutes on 8 cores.
+`rtl/cal_fsm.sv` for ngspice's d_cosim first. The top testbench is the long one.
+It simulates 2.8 us of the whole circuit, which took about 0.47 s of CPU a
+nanosecond for one run alone. In the one CI run made so far, on a clean clone,
+its eight runs shared the 8 cores and had not finished after 95 minutes, so a
+whole `make test` takes longer than that today.
 
 ## Ports
 
