@@ -102,7 +102,7 @@ Alone, a 220 ns run of the settle testbench took 104 s of CPU for 3920 time
 points and 14025 iterations (ngspice rusage), about 0.47 s a nanosecond, so the
 2.8 us top testbench was expected to take about 25 minutes. In the CI run on a
 clean clone the eight top runs (four corners and four mismatch samples) ran side
-by side on the 8 cores and none had finished after 87 minutes, so the run is
+by side on the 8 cores and none had finished after 100 minutes, so the run is
 at least three times slower when eight share the machine. The top testbench has
 no figure yet and its rows stand in the pending list. Still open: fewer devices
 in the clock and logic paths, a shorter schedule, or fewer time points.

@@ -84,8 +84,9 @@ Both install the Python packages of `requirements.txt` with pip and compile
 `rtl/cal_fsm.sv` for ngspice's d_cosim first. The top testbench is the long one.
 It simulates 2.8 us of the whole circuit, which took about 0.47 s of CPU a
 nanosecond for one run alone. In the one CI run made so far, on a clean clone,
-its eight runs shared the 8 cores and had not finished after 95 minutes, so a
-whole `make test` takes longer than that today.
+its eight runs shared the 8 cores and had not finished after 100 minutes. The
+bench keeps the 60 minutes of the plan, so its rows stand open in
+`signoff/pending` until it runs faster.
 
 ## Ports
 
