@@ -63,7 +63,10 @@ load on clk_b did too, and samp fell about 8 ps later in A's frames than in B's
 systematic skew of -4.85 ps without mismatch. The delay line now has an input
 inverter of its own. The alternation of samp dropped to the 2 ps resolution of
 that run, and the skew without mismatch became +2.0 ps on the same schedule.
-The rest of the skew has not been traced.
+On the shorter schedule now in the sampling testbench it reads -6.3 ps without
+mismatch, and -6.2 ps on average with a sigma of 1.5 ps over the first 8 of the
+20 samples of the CI run. So the measurement depends on the schedule, and
+something in the circuit still settles during it. This is still open.
 
 Slow settling at the slow corners
 ---------------------------------

@@ -39,8 +39,8 @@ Rows marked open stand in `signoff/pending` with their reason.
 | gain_mismatch, gain_mismatch_mismatch | at most 0.1% | no figure yet | every corner, 4 samples | top | open |
 | power | at most 20 mW | no figure yet | tt | top | open |
 | trim_step (the design's own) | 0.4 to 1.2% | no figure yet | every corner | top | open |
-| offset_difference (the design's own) | at most 0.1 mV, one sigma | 1.34 and 1.83 mV on two samples, 0 without mismatch | tt, 2 samples | sampling | open |
-| skew (the design's own) | at most 1 ps, one sigma | 2.0 ps without mismatch | tt | sampling | not judged yet |
+| offset_difference (the design's own) | at most 0.1 mV, one sigma | 1.4 mV over the first 8 of 20 samples, 0 without mismatch | tt, samples | sampling | open |
+| skew (the design's own) | at most 1 ps, one sigma | 1.5 ps over the first 8 of 20 samples, mean -6.2 ps | tt, samples | sampling | open |
 | settle | at most 8 ns | 6.5 / 16.1 / 14.9 / 4.3 ns | tt / ss_hot / ss_cold / ff_cold | settle | open |
 | ota_pm | at least 60 deg | 83.2 worst | ss_hot | loops | met |
 | boost_n_pm | at least 45 deg | 54.5 worst | ff_cold | loops | met |
