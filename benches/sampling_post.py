@@ -15,12 +15,10 @@ SLOPE = 80e6
 # Windows on the next-stage edges, which follow the sampling instants by about 14 ns
 PHASES = {"zero": (290e-9, 330e-9), "rising": (334e-9, 370e-9), "falling": (374e-9, 410e-9)}
 READ_DELAY = 0.4e-9
-SAMPLE_LEAD = 14e-9
 
 
 def channel(data, clock, prefix, threshold):
-    value = (data[f"{prefix}_ip"] - data[f"{prefix}_tp"]) - (data[f"{prefix}_in"] - data[f"{prefix}_tn"])
-    edges, values = held.held_samples(data["time"], data[clock], value, threshold, READ_DELAY)
+    edges, values = held.next_stage_samples(data, clock, prefix, threshold, READ_DELAY)
     means = {}
     for phase, (start, stop) in PHASES.items():
         pick = (edges >= start) & (edges <= stop)

@@ -30,11 +30,6 @@ READ_DELAY = 0.4e-9
 SAMPLE_LEAD = 14e-9
 
 
-def held_channel(data, clock, prefix, threshold):
-    value = (data[f"{prefix}_ip"] - data[f"{prefix}_tp"]) - (data[f"{prefix}_in"] - data[f"{prefix}_tn"])
-    return held.held_samples(data["time"], data[clock], value, threshold, READ_DELAY)
-
-
 def window_mean(edges, values, window, data, name):
     start, stop, level = window
     pick = (edges >= start) & (edges <= stop)
@@ -62,8 +57,8 @@ def main():
     vdd_half = float(np.max(data["next_a"])) / 2
     dvdd_half = float(np.max(data["rst_n"])) / 2
 
-    edges_a, held_a = held_channel(data, "next_a", "nsa", vdd_half)
-    edges_b, held_b = held_channel(data, "next_b", "nsb", vdd_half)
+    edges_a, held_a = held.next_stage_samples(data, "next_a", "nsa", vdd_half, READ_DELAY)
+    edges_b, held_b = held.next_stage_samples(data, "next_b", "nsb", vdd_half, READ_DELAY)
     print(f"top_post: {len(edges_a)} held samples on A, {len(edges_b)} on B")
 
     # Calibration time

@@ -107,3 +107,14 @@ def mismatch_pct(gain_a, gain_b):
     if not (np.isfinite(gain_a) and np.isfinite(gain_b)) or mean <= 0:
         raise HeldDataError(f"gains {gain_a} and {gain_b} have no positive mean")
     return 100 * abs(gain_b - gain_a) / mean
+
+
+def next_stage_samples(data, clock, prefix, threshold, delay):
+    """Held samples of one channel on its bottom-plate-sampled next stage.
+
+    The next stage's capacitors have their plates named PREFIX_ip, PREFIX_tp
+    (positive side) and PREFIX_in, PREFIX_tn (negative side), and the held
+    value is the differential charge voltage across them.
+    """
+    value = (data[f"{prefix}_ip"] - data[f"{prefix}_tp"]) - (data[f"{prefix}_in"] - data[f"{prefix}_tn"])
+    return held_samples(data["time"], data[clock], value, threshold, delay)
