@@ -55,6 +55,8 @@ Ccmp cmp 0 5f
 .save clk_cal rst_n cmp cmp_en trim5 trim4 trim3 trim2 trim1 trim0 cal_done
 
 .control
+* Keep the options' trtol, which XSPICE devices would otherwise cut to 1
+set xtrtol=40
 tran 20p 1.4u
 
 * Read the code back from the trim outputs

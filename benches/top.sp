@@ -60,6 +60,8 @@ cl_cmp cmp 0 10f
 cl_done cal_done 0 5f
 
 .control
+* Keep the options' trtol, which XSPICE devices would otherwise cut to 1
+set xtrtol=40
 set wr_singlescale
 set wr_vecnames
 save vdiff voutp voutn next_a next_b nsa_ip nsa_tp nsa_in nsa_tn nsb_ip nsb_tp nsb_in nsb_tn
