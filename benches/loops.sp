@@ -1,7 +1,7 @@
 OTA, booster and CMFB loops in the hold phase
 
 .option method=gear reltol=1e-4
-.param xcm=1.67 dmv=0 dmi=0 cmv=0 cmi=0 bnv=0 bni=0 bpv=0 bpi=0
+.param dmv=0 dmi=0 cmv=0 cmi=0 bnv=0 bni=0 bpv=0 bpi=0
 
 * Middlebrook probe: r is the returning side, f the driven side
 .subckt probe r f vmag=0 imag=0
@@ -72,8 +72,11 @@ ccn outn 0 {ccmp*0.6p}
 * DC servos through 1 Gohm stand for the held charge on Cs and for the SC CMFB's charge
 * balance, which a DC operating point cannot see. A larger value lets junction leakage at 85 C
 * pull the summing nodes away; this one only touches the loops below 1 kHz.
-exp sxp 0 vol='xcm - 0.5*(v(outp)-v(outn))'
-exn sxn 0 vol='xcm + 0.5*(v(outp)-v(outn))'
+* The summing nodes follow this corner's own vcmx, which moves by over 100 mV across the
+* corners. On the settle bench the switches' charge leaves x_cm in hold between 30 mV below
+* vcmx (ff_cold) and 10 mV above it (ss_cold).
+exp sxp 0 vol='v(vcmx) - 0.5*(v(outp)-v(outn))'
+exn sxn 0 vol='v(vcmx) + 0.5*(v(outp)-v(outn))'
 rsxp sxp xp 1G
 rsxn sxn xn 1G
 ectl sctl 0 vol='v(vbp) + 30*(0.5*(v(outp)+v(outn)) - v(vcm))'
@@ -124,13 +127,13 @@ xvcpn scpn vth_cpn vdd vthp ll=0.5
 xvld vdd vth_ld vdd vthp ll=0.5
 
 * operating-point hints for the nested loops
-.nodeset v(o0p)=1.7 v(o0n)=1.7 v(xh0.snp)=1.15 v(xh0.snn)=1.15 v(xh0.gnpf)=2.28 v(xh0.gnn)=2.28 v(xh0.gnpr)=2.28
+.nodeset v(o0p)=1.7 v(o0n)=1.7 v(xh0.snp)=1.06 v(xh0.snn)=1.06 v(xh0.gnpf)=2.1 v(xh0.gnn)=2.1 v(xh0.gnpr)=2.1
 .nodeset v(xh0.spp)={vdd-0.45} v(xh0.spn)={vdd-0.45} v(xh0.gppf)={vdd-1.55} v(xh0.gppr)={vdd-1.55} v(xh0.gpn)={vdd-1.55}
 .nodeset v(xh0.ctlf)={vdd-0.92} v(xh0.ctlr)={vdd-0.92} v(xh0.xota.tail)=0.8
-.nodeset v(o1p)=1.7 v(o1n)=1.7 v(xh1.snp)=1.15 v(xh1.snn)=1.15 v(xh1.gnpf)=2.28 v(xh1.gnn)=2.28 v(xh1.gnpr)=2.28
+.nodeset v(o1p)=1.7 v(o1n)=1.7 v(xh1.snp)=1.06 v(xh1.snn)=1.06 v(xh1.gnpf)=2.1 v(xh1.gnn)=2.1 v(xh1.gnpr)=2.1
 .nodeset v(xh1.spp)={vdd-0.45} v(xh1.spn)={vdd-0.45} v(xh1.gppf)={vdd-1.55} v(xh1.gppr)={vdd-1.55} v(xh1.gpn)={vdd-1.55}
 .nodeset v(xh1.ctlf)={vdd-0.92} v(xh1.ctlr)={vdd-0.92} v(xh1.xota.tail)=0.8
-.nodeset v(o2p)=1.7 v(o2n)=1.7 v(xh2.snp)=1.15 v(xh2.snn)=1.15 v(xh2.gnpf)=2.28 v(xh2.gnn)=2.28 v(xh2.gnpr)=2.28
+.nodeset v(o2p)=1.7 v(o2n)=1.7 v(xh2.snp)=1.06 v(xh2.snn)=1.06 v(xh2.gnpf)=2.1 v(xh2.gnn)=2.1 v(xh2.gnpr)=2.1
 .nodeset v(xh2.spp)={vdd-0.45} v(xh2.spn)={vdd-0.45} v(xh2.gppf)={vdd-1.55} v(xh2.gppr)={vdd-1.55} v(xh2.gpn)={vdd-1.55}
 .nodeset v(xh2.ctlf)={vdd-0.92} v(xh2.ctlr)={vdd-0.92} v(xh2.xota.tail)=0.8
 
@@ -343,6 +346,7 @@ let sat_casp = 1000*(m_cpp + m_cpn - abs(m_cpp - m_cpn))/2
 let sat_load = 1000*(m_ldp + m_ldn - abs(m_ldp - m_ldn))/2
 let xcm_op = (v(x0p) + v(x0n))/2
 let vcm_op = v(xh0.vcm)
+let vcmx_op = v(xh0.vcmx)
 echo "sat_tail_mv = $&sat_tail"
 echo "sat_in_mv = $&sat_in"
 echo "sat_casn_mv = $&sat_casn"
@@ -363,6 +367,7 @@ let swing = swing - 250
 echo "x_window_mv = $&window"
 echo "swing_margin_mv = $&swing"
 echo "vcm_v = $&vcm_op"
+echo "vcmx_v = $&vcmx_op"
 
 * output common mode with the CMFB clocked
 save o2p o2n xh2.vcm

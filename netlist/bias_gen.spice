@@ -52,9 +52,14 @@ xbcmd bcmm bcmm vdd vdd sg13_hv_pmos w=10u l=2u ; long L keeps the follower offs
 xbcmo vcm bcmm vdd vdd sg13_hv_pmos w=10u l=2u ; long L keeps the follower offset small
 xccm vcm vss cap_cmim w=58u l=58u ; 5 pF decoupling holds a 20 fC kick to 4 mV
 
-* booster sense reference, a fixed fraction of vcm
-xrrefnu vcm vrefn vss rppd w=0.5u l=350u b=0 ; vrefn at 0.68 of vcm
-xrrefnd vrefn vss vss rppd w=0.5u l=740u b=0 ; 3 uA, small against the buffer's own current
+* NMOS cascode sense reference, a VGS multiplier of its own
+* vrefn falls about 0.8 mV/K, as the top of the input window does, which a fraction of vcm
+* cannot follow. It sits near 1.07 V, so that the NMOS cascode keeps 150 mV of saturation
+* margin at a 0.25 V swing while the input pair keeps 100 mV at ss_hot.
+xpvrefn vrefn pg vdd vdd sg13_hv_pmos w=10u l=2u ; 20 uA copy
+xrmulna vrefn rg vss rppd w=0.5u l=137u b=0 ; multiplier of 1.6 sets vrefn
+xrmulnb rg vss vss rppd w=0.5u l=230u b=0 ; multiplier of 1.6 sets vrefn
+xnrefn vrefn rg vss vss sg13_hv_nmos w=40u l=1u ; same device as the vcm branch
 
 * vcmx buffer
 xbcxt bcxt vbn vss vss sg13_hv_nmos w=24u l=1u ; 120 uA tail slews the 3 pF at 40 mV/ns
