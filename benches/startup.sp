@@ -10,7 +10,7 @@ vprb vdd_probe 0 pwl(0 0 {tramp} {vdd})
 xb vbn vbp vrefn vrefp vcm vcmx vbn_cmp vdd 0 bias_gen
 
 * loads as in the IP: OTA tail, comparator device, booster gates, estimated wire loads
-xtail dtail vbn 0 0 sg13_hv_nmos w=316u l=1u ng=30
+xtail dtail vbn 0 0 sg13_hv_nmos w=480u l=1u ng=46
 vtail dtail 0 0.8
 xcmp dcmp vbn_cmp 0 0 sg13_hv_nmos w=4u l=1u
 vcmp dcmp 0 1.0
