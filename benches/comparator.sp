@@ -2,26 +2,27 @@
 .include netlist/sha_core.spice
 .include netlist/cotter.spice
 
-.param fs_level=0.5 t_stop=400n
-.csparam t_stop={t_stop} supply={vdd}
+.param fs_level=0.5 balance=0 stepping=0 t_probe=240n t_stop=372n
+.csparam t_probe={t_probe} t_stop={t_stop} supply={vdd}
 
 * Supplies
 vvdd vdd 0 pwl(0 0 100n {vdd})
 vdvdd dvdd 0 pwl(0 0 100n {dvdd})
 
 * B's extra input, one value a frame around the balance point
-* The channels differ by about 2.3 mV at +FS with trim at 32, so the steps straddle that.
-* They change at clk falling edges, while A tracks or after B has sampled, whichever
-* parity the divider starts in.
-vdelta delta 0 pwl(0 0 165.1n 0.00m 165.2n 4.30m 185.1n 4.30m 185.2n 0.30m 
-+ 205.1n 0.30m 205.2n 3.30m 225.1n 3.30m 225.2n 1.30m 245.1n 1.30m 245.2n 2.90m 
-+ 265.1n 2.90m 265.2n 1.70m 285.1n 1.70m 285.2n 2.75m 305.1n 2.75m 305.2n 1.85m 
-+ 325.1n 1.85m 325.2n 2.65m 345.1n 2.65m 345.2n 1.95m 365.1n 1.95m 365.2n 2.55m 
-+ 385.1n 2.55m 385.2n 2.05m)
+* Steps alternate in sign and shrink, so a comparator with memory of the last
+* decision fails the small ones. They change at clk falling edges, while A
+* tracks or after B has sampled, whichever parity the divider starts in.
+vdelta delta 0 pwl(0 0
++ 165.1n 0 165.2n {balance+2m} 185.1n {balance+2m} 185.2n {balance-2m}
++ 205.1n {balance-2m} 205.2n {balance+1m} 225.1n {balance+1m} 225.2n {balance-1m}
++ 245.1n {balance-1m} 245.2n {balance+0.5m} 265.1n {balance+0.5m} 265.2n {balance-0.5m}
++ 285.1n {balance-0.5m} 285.2n {balance+0.35m} 305.1n {balance+0.35m} 305.2n {balance-0.35m}
++ 325.1n {balance-0.35m} 325.2n {balance+0.25m} 345.1n {balance+0.25m} 345.2n {balance-0.25m})
 
 * Input driver, 25 ohm per side around the vcm port
 * A's track phase gates the extra input, so A always samples exactly +FS.
-bdiff vdiff 0 v = {fs_level} + v(delta)*max(0, min(1, 1 - v(xdut.trka)/{vdd}))
+bdiff vdiff 0 v = {fs_level} + {stepping}*v(delta)*max(0, min(1, 1 - v(xdut.trka)/{vdd}))
 bdrvp drvp 0 v = v(vcm) + v(vdiff)/2
 bdrvn drvn 0 v = v(vcm) - v(vdiff)/2
 rsp drvp vinp 25
@@ -51,6 +52,30 @@ ccmp cmp 0 15f
 .control
 set wr_singlescale
 set wr_vecnames
+let half = supply/2
+
+* Find the balance with no extra input
+* The gain difference of the channels at code 32 moves with the corner and the
+* memory of the core, so the steps are centred on the difference the comparator
+* itself sees: B's held output at the strobe minus A's at the auto-zero opening.
+* The held outputs drift by about 1 mV until near 230 ns, so
+* the balance is read from the strobe near 236 ns, and the large steps come first.
+save voutp voutn xdut.az xdut.strobe
+tran 20p $&t_probe 0 0.1n uic
+meas tran t_open when v(xdut.az)=$&half fall=1 td=225n
+meas tran t_strobe when v(xdut.strobe)=$&half rise=1 td=$&t_open
+meas tran a_p find v(voutp) at=$&t_open
+meas tran a_n find v(voutn) at=$&t_open
+meas tran b_p find v(voutp) at=$&t_strobe
+meas tran b_n find v(voutn) at=$&t_strobe
+let seen = b_p - b_n - a_p + a_n
+echo "comparator: B minus A with no extra input $&seen V"
+
+* Run the steps around it
+let seen = -seen
+alterparam balance = $&seen
+alterparam stepping = 1
+reset
 save voutp voutn cmp clk_cal xdut.az xdut.strobe
 + xdut.xcmp.out1p xdut.xcmp.out1n xdut.xcmp.out2p xdut.xcmp.out2n
 tran 20p $&t_stop 0 0.1n uic

@@ -12,8 +12,8 @@ from cotter import decisions, held  # noqa: E402
 
 # One trim step at +FS
 SMALLEST = 0.25e-3
-# Strobes before this see start-up or no stepped input
-START = 190e-9
+# Strobes before this see no stepped input
+START = 170e-9
 
 
 def main():
@@ -36,11 +36,13 @@ def main():
     errors, judged = decisions.wrong(truths, signs, SMALLEST)
     print(f"cmp_wrong = {errors}")
     print(f"cmp_decisions = {judged}")
+
+    # Leave the flip point out when there is none
     try:
         threshold = decisions.flip_point(truths, signs)
     except held.HeldDataError as error:
-        print(f"comparator_post: {error}", file=sys.stderr)
-        threshold = float("nan")
+        print(f"comparator_post: {error}, cmp_threshold_uv left out", file=sys.stderr)
+        return
     print(f"cmp_threshold_uv = {threshold * 1e6:.1f}")
 
 

@@ -148,9 +148,10 @@ rin cmp_in_src cmp_inn 50
 vaz cmp_az 0 0
 vazb cmp_az_b 0 {vdd}
 vst cmp_strobe 0 0
+vsamp cmp_samp 0 0
 ven cmp_en 0 {vdd}
 venb cmp_en_b 0 0
-x1 cmp_inp cmp_inn cmp_az cmp_az_b cmp_strobe cmp_en cmp_en_b cmp_out cmp_vbn vdd 0 comparator
+x1 cmp_inp cmp_inn cmp_az cmp_az_b cmp_strobe cmp_samp cmp_en cmp_en_b cmp_out cmp_vbn vdd 0 comparator
 cout cmp_out 0 10f
 
 * loop probes, series voltage and shunt current at each stage output
@@ -164,8 +165,8 @@ iz2p 0 fb2p dc 0 ac 0
 iz2n 0 fb2n dc 0 ac 0
 
 * replicas of the auto-zero switches, closed
-xr1p fb1p 0 x1.gp1p vdd sg13_hv_pmos w=1u l=0.5u
-xr1n fb1n 0 x1.gp1n vdd sg13_hv_pmos w=1u l=0.5u
+xr1p fb1p 0 x1.gp1p vdd sg13_hv_pmos w=4u l=0.5u
+xr1n fb1n 0 x1.gp1n vdd sg13_hv_pmos w=4u l=0.5u
 xr2p fb2p 0 x1.gp2p vdd sg13_hv_pmos w=0.5u l=0.5u
 xr2n fb2n 0 x1.gp2n vdd sg13_hv_pmos w=0.5u l=0.5u
 

@@ -151,7 +151,7 @@ xstb_n stb stb_b vss vss sg13_hv_nmos w=16u l=0.6u ng=2
 xstb_p stb stb_b vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2
 
 * comparator phases
-* strobe is a5 and b1 low, late in each A half; az is b5 low, through B's hold.
+* strobe is a5 and b1 low, late in each A half; az is b3 and b5 low, through B's hold.
 xstr_n1 str_i a5 vss vss sg13_hv_nmos w=0.6u l=0.6u ; weak NOR holds the rise off the nextb fall
 xstr_n2 str_i b1 vss vss sg13_hv_nmos w=0.6u l=0.6u
 xstr_p1 str_m a5 vdd vdd sg13_hv_pmos w=1u l=0.5u
@@ -160,8 +160,12 @@ xstrb_n str_b str_i vss vss sg13_hv_nmos w=0.6u l=2u ; long channel matches the 
 xstrb_p str_b str_i vdd vdd sg13_hv_pmos w=1u l=2u
 xstr_n strobe str_b vss vss sg13_hv_nmos w=0.5u l=0.6u ; weak fall keeps strobe high past 9.6 ns
 xstr_p strobe str_b vdd vdd sg13_hv_pmos w=2u l=0.5u ; 40 fF
-xaz_n az b5 vss vss sg13_hv_nmos w=1u l=0.6u ; fast fall late in B's hold
-xaz_p az b5 vdd vdd sg13_hv_pmos w=0.8u l=1.2u ; slow rise puts az after the strobe fall
+xaz_n1 az b3 vss vss sg13_hv_nmos w=1u l=0.6u ; fall from b3 opens the auto-zero before next_a falls
+xaz_n2 az b5 vss vss sg13_hv_nmos w=1u l=0.6u
+xaz_p1 az_m b3 vdd vdd sg13_hv_pmos w=1.6u l=1.2u
+xaz_p2 az b5 az_m vdd sg13_hv_pmos w=1.6u l=1.2u ; slow rise from b5 puts az after the strobe fall
+xazd_n vss a3 vss vss sg13_hv_nmos w=1u l=0.6u ; dummy load matches rail a to the b3 input
+xazd_p vdd a3 vdd vdd sg13_hv_pmos w=1.6u l=1.2u
 xazb_n az_b az vss vss sg13_hv_nmos w=1u l=0.6u ; 50 fF
 xazb_p az_b az vdd vdd sg13_hv_pmos w=2u l=0.5u
 

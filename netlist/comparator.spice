@@ -1,5 +1,5 @@
 * auto-zeroed comparator
-.subckt comparator inp inn az az_b strobe en en_b out vbn vdd vss
+.subckt comparator inp inn az az_b strobe samp en en_b out vbn vdd vss
 
 * input switches, open while en is low
 * Sized for about 1 kohm, small against the OTA output and far below the 0.6 pF time constant of a hold.
@@ -24,8 +24,8 @@ xx1p out1p out1n vdd vdd sg13_hv_pmos w=11.2u l=1u ; 0.7 of xd1p
 xx1n out1n out1p vdd vdd sg13_hv_pmos w=11.2u l=1u ; 0.7 of xd1n
 
 * first-stage auto-zero, opens first
-xa1p out1p az_b gp1p vdd sg13_hv_pmos w=1u l=0.5u ; small, its charge lands directly on the 0.6 pF input node
-xa1n out1n az_b gp1n vdd sg13_hv_pmos w=1u l=0.5u ; same as xa1p
+xa1p out1p az_b gp1p vdd sg13_hv_pmos w=4u l=0.5u ; settles the loop within the auto-zero phase, its charge is stored by the second stage
+xa1n out1n az_b gp1n vdd sg13_hv_pmos w=4u l=0.5u ; same as xa1p
 
 * coupling capacitors, store the first-stage offset
 xccp out1p gp2p cap_cmim w=12u l=12u ; 0.2 pF, large against the second-stage switch charge
@@ -49,6 +49,23 @@ xaz2n az2_b az_late vss vss sg13_hv_nmos w=0.5u l=1u ; slow on purpose
 xaz2p az2_b az_late vdd vdd sg13_hv_pmos w=1.2u l=1u ; slow on purpose
 xa2p out2p az2_b gp2p vdd sg13_hv_pmos w=0.5u l=0.5u ; minimum, its charge is divided by the first-stage gain
 xa2n out2n az2_b gp2n vdd sg13_hv_pmos w=0.5u l=0.5u ; same as xa2p
+
+* equalize both stages through the hold transient
+* Closed from the second-stage auto-zero opening until A's sampling instant, so the preamplifier
+* stays linear while the OTA settles into B's hold. samp drives the bottom of the stack, where
+* its terminals stay at vss while en is low, to keep its load the same at A's and B's sampling edges.
+xeqn1 eq_n en eq_m1 vss sg13_hv_nmos w=1u l=0.6u
+xeqn2 eq_m1 az2_b eq_m2 vss sg13_hv_nmos w=1u l=0.6u
+xeqn3 eq_m2 samp vss vss sg13_hv_nmos w=1u l=0.6u ; one minimum gate on samp
+xeqp1 eq_n en vdd vdd sg13_hv_pmos w=1u l=0.5u
+xeqp2 eq_n az2_b vdd vdd sg13_hv_pmos w=1u l=0.5u
+xeqp3 eq_n samp vdd vdd sg13_hv_pmos w=1u l=0.5u
+xeqin eq eq_n vss vss sg13_hv_nmos w=1u l=0.6u
+xeqip eq eq_n vdd vdd sg13_hv_pmos w=2u l=0.5u
+xeqbn eq_b eq vss vss sg13_hv_nmos w=2u l=0.6u ; drives the equalizer gates
+xeqbp eq_b eq vdd vdd sg13_hv_pmos w=4u l=0.5u
+xeq1 out1p eq_b out1n vdd sg13_hv_pmos w=8u l=0.5u ; holds out1 within tens of mV at full tail steering
+xeq2 out2p eq_b out2n vdd sg13_hv_pmos w=4u l=0.5u ; same ratio to the second stage
 
 * strobe gated by en
 * Minimum logic, it drives only the latch tail.
