@@ -2,7 +2,7 @@
 .include netlist/sha_core.spice
 .include netlist/cotter.spice
 
-.param fs_level=0.5 balance=0 stepping=0 t_probe=240n t_stop=372n
+.param fs_level=0.5 balance=0 stepping=0 t_probe=240n t_stop=376n
 .csparam t_probe={t_probe} t_stop={t_stop} supply={vdd}
 
 * Supplies
@@ -14,11 +14,11 @@ vdvdd dvdd 0 pwl(0 0 100n {dvdd})
 * decision fails the small ones. They change at clk falling edges, while A
 * tracks or after B has sampled, whichever parity the divider starts in.
 vdelta delta 0 pwl(0 0
-+ 165.1n 0 165.2n {balance+2m} 185.1n {balance+2m} 185.2n {balance-2m}
-+ 205.1n {balance-2m} 205.2n {balance+1m} 225.1n {balance+1m} 225.2n {balance-1m}
-+ 245.1n {balance-1m} 245.2n {balance+0.5m} 265.1n {balance+0.5m} 265.2n {balance-0.5m}
-+ 285.1n {balance-0.5m} 285.2n {balance+0.35m} 305.1n {balance+0.35m} 305.2n {balance-0.35m}
-+ 325.1n {balance-0.35m} 325.2n {balance+0.25m} 345.1n {balance+0.25m} 345.2n {balance-0.25m})
++ 145.1n 0 145.2n {balance+2m} 165.1n {balance+2m} 165.2n {balance-2m}
++ 185.1n {balance-2m} 185.2n {balance+1m} 205.1n {balance+1m} 205.2n {balance-1m}
++ 225.1n {balance-1m} 225.2n {balance+0.5m} 245.1n {balance+0.5m} 245.2n {balance-0.5m}
++ 265.1n {balance-0.5m} 265.2n {balance+0.35m} 285.1n {balance+0.35m} 285.2n {balance-0.35m}
++ 305.1n {balance-0.35m} 305.2n {balance+0.25m} 325.1n {balance+0.25m} 325.2n {balance-0.25m})
 
 * Input driver, 25 ohm per side around the vcm port
 * A's track phase gates the extra input, so A always samples exactly +FS.
@@ -58,8 +58,8 @@ let half = supply/2
 * The gain difference of the channels at code 32 moves with the corner and the
 * memory of the core, so the steps are centred on the difference the comparator
 * itself sees: B's held output at the strobe minus A's at the auto-zero opening.
-* The held outputs drift by about 1 mV until near 230 ns, so
-* the balance is read from the strobe near 236 ns, and the large steps come first.
+* The held outputs drift by about 1 mV until near 230 ns, so the balance is read
+* at the strobe near 236 ns and the large steps come first.
 save voutp voutn xdut.az xdut.strobe
 tran 20p $&t_probe 0 0.1n uic
 meas tran t_open when v(xdut.az)=$&half fall=1 td=225n
@@ -72,8 +72,8 @@ let seen = b_p - b_n - a_p + a_n
 echo "comparator: B minus A with no extra input $&seen V"
 
 * Run the steps around it
-let seen = -seen
-alterparam balance = $&seen
+let centre = -seen
+alterparam balance = $&centre
 alterparam stepping = 1
 reset
 save voutp voutn cmp clk_cal xdut.az xdut.strobe
