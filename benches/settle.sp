@@ -85,7 +85,11 @@ let t_look = t_trkb_fall - 2n
 meas tran t_nexta when v(next_a)=half fall=1 from=$&t_look
 meas tran t_suma when v(xdut.suma)=half fall=1 from=$&t_look
 meas tran t_trka_rise when v(xdut.trka)=half rise=1 from=$&t_look
-let gaps = vector(7)
+
+* Summing switch of the holding channel closes ahead of its output switch
+meas tran t_suma_on when v(xdut.suma)=half rise=1 from=$&t_sumb
+meas tran t_sumb_on when v(xdut.sumb)=half rise=1 from=$&t_suma
+let gaps = vector(9)
 let gaps[0] = t_nextb - t_strobe
 let gaps[1] = t_sumb - t_nextb
 let gaps[2] = t_trka_fall - t_sumb
@@ -93,13 +97,24 @@ let gaps[3] = t_trkb_rise - t_trka_fall
 let gaps[4] = t_suma - t_nexta
 let gaps[5] = t_trkb_fall - t_suma
 let gaps[6] = t_trka_rise - t_trkb_fall
+let gaps[7] = t_trkb_rise - t_suma_on
+let gaps[8] = t_trka_rise - t_sumb_on
 let clock_order_ps = minimum(gaps)*1e12
+let sum_gaps = vector(2)
+let sum_gaps[0] = t_suma_on - t_sumb
+let sum_gaps[1] = t_sumb_on - t_suma
+let sum_nonoverlap_ps = minimum(sum_gaps)*1e12
+let sum_lead_a_ps = gaps[7]*1e12
+let sum_lead_b_ps = gaps[8]*1e12
 let overlap = vector(2)
 let overlap[0] = gaps[3]
 let overlap[1] = gaps[6]
 let nonoverlap_ps = minimum(overlap)*1e12
 echo "clock_order_ps = $&clock_order_ps"
 echo "nonoverlap_ps = $&nonoverlap_ps"
+echo "sum_nonoverlap_ps = $&sum_nonoverlap_ps"
+echo "sum_lead_a_ps = $&sum_lead_a_ps"
+echo "sum_lead_b_ps = $&sum_lead_b_ps"
 
 * Sampling edge against the vcmx and steering edges, both channels
 meas tran t_samp_a when v(xdut.samp)=half fall=1 from=$&t_trka_rise

@@ -70,7 +70,7 @@ xa3_n a3 a2 vss vss sg13_hv_nmos w=0.8u l=0.8u
 xa3_p a3 a2 vdd vdd sg13_hv_pmos w=2u l=0.8u
 xa4_n a4 a3 vss vss sg13_hv_nmos w=0.8u l=0.8u
 xa4_p a4 a3 vdd vdd sg13_hv_pmos w=2u l=0.8u
-xa5_n a5 a4 vss vss sg13_hv_nmos w=1.2u l=0.8u ; five gate inputs
+xa5_n a5 a4 vss vss sg13_hv_nmos w=1.2u l=0.8u ; four gate inputs
 xa5_p a5 a4 vdd vdd sg13_hv_pmos w=3.6u l=0.8u
 xb1_n b1 rb vss vss sg13_hv_nmos w=0.8u l=0.8u
 xb1_p b1 rb vdd vdd sg13_hv_pmos w=2u l=0.8u
@@ -80,7 +80,7 @@ xb3_n b3 b2 vss vss sg13_hv_nmos w=0.8u l=0.8u
 xb3_p b3 b2 vdd vdd sg13_hv_pmos w=2u l=0.8u
 xb4_n b4 b3 vss vss sg13_hv_nmos w=0.8u l=0.8u
 xb4_p b4 b3 vdd vdd sg13_hv_pmos w=2u l=0.8u
-xb5_n b5 b4 vss vss sg13_hv_nmos w=1.2u l=0.8u ; four gate inputs
+xb5_n b5 b4 vss vss sg13_hv_nmos w=1.2u l=0.8u ; three gate inputs
 xb5_p b5 b4 vdd vdd sg13_hv_pmos w=3.6u l=0.8u
 
 * track phases
@@ -103,17 +103,21 @@ xtkb_n trkb trkb_b vss vss sg13_hv_nmos w=6u l=0.6u ng=2
 xtkb_p trkb trkb_b vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2
 
 * summing-node switches
-xsmb_n1 smb a5 vss vss sg13_hv_nmos w=1u l=0.6u ; NOR and taper at the track taper's effort
+* Each closes one stage before its channel's output switch, with the other channel's track fall
+* (b4 or a4 instead of a5 or b5), and opens one stage after the other summing switch has opened.
+* Closing with the output switch let the top plate step by the previous held output before it
+* reached x, which left 0.3% (A) and 0.8% (B) of that output on the next held value.
+xsmb_n1 smb b4 vss vss sg13_hv_nmos w=1u l=0.6u ; NOR and taper at the track taper's effort
 xsmb_n2 smb a3 vss vss sg13_hv_nmos w=1u l=0.6u
-xsmb_p1 smb_m a5 vdd vdd sg13_hv_pmos w=1.5u l=0.5u
+xsmb_p1 smb_m b4 vdd vdd sg13_hv_pmos w=1.5u l=0.5u
 xsmb_p2 smb a3 smb_m vdd sg13_hv_pmos w=1.5u l=0.5u
 xsmbb_n sumb_b smb vss vss sg13_hv_nmos w=2u l=0.6u ; 150 fF
 xsmbb_p sumb_b smb vdd vdd sg13_hv_pmos w=4u l=0.5u
 xsmb_n sumb sumb_b vss vss sg13_hv_nmos w=2.4u l=0.6u ; 150 fF
 xsmb_p sumb sumb_b vdd vdd sg13_hv_pmos w=4.8u l=0.5u
-xsma_n1 sma b5 vss vss sg13_hv_nmos w=1u l=0.6u ; same as sumb
+xsma_n1 sma a4 vss vss sg13_hv_nmos w=1u l=0.6u ; same as sumb
 xsma_n2 sma b3 vss vss sg13_hv_nmos w=1u l=0.6u
-xsma_p1 sma_m b5 vdd vdd sg13_hv_pmos w=1.5u l=0.5u
+xsma_p1 sma_m a4 vdd vdd sg13_hv_pmos w=1.5u l=0.5u
 xsma_p2 sma b3 sma_m vdd sg13_hv_pmos w=1.5u l=0.5u
 xsmab_n suma_b sma vss vss sg13_hv_nmos w=2u l=0.6u
 xsmab_p suma_b sma vdd vdd sg13_hv_pmos w=4u l=0.5u
