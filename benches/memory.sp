@@ -3,11 +3,12 @@
 .include netlist/cotter.spice
 
 * Schedule, shared with memory_post.py, in sampling instants k at t_first + k*10n
-*   k <= 5      lead-in, -FS then +FS
-*   k = 6..21   square pattern ++++----+-+--+-+, every level pair once or twice in each channel
-*   k >= 22     full-scale sine at 63/128 of the clock, continuous with the last +FS level
+*   k <= 9      warm-up, -FS then +FS at k = 9
+*   k = 10..25  square pattern ++++----+-+--+-+, every level pair at least twice in each channel
+*   k = 26, 27  -FS, +FS, so that the change to the sine spares the pattern
+*   k >= 28     full-scale sine at 63/128 of the clock, continuous with the last +FS level
 * Levels change halfway between two instants.
-.param fs_level=0.5 t_first=122.95n f_in=49.21875e6 t_sine=337.95n t_stop=770n
+.param fs_level=0.5 t_first=122.95n f_in=49.21875e6 t_sine=397.95n t_stop=790n
 .csparam t_stop={t_stop}
 
 * Supplies
@@ -15,9 +16,9 @@ vvdd vdd 0 pwl(0 0 100n {vdd})
 vdvdd dvdd 0 pwl(0 0 100n {dvdd})
 
 * Input driver, 25 ohm per side around the vcm port
-vsquare square 0 pwl(0n -1 167.7n -1 168.2n 1 217.7n 1 218.2n -1 257.7n -1 258.2n 1 267.7n 1
-+ 268.2n -1 277.7n -1 278.2n 1 287.7n 1 288.2n -1 307.7n -1 308.2n 1 317.7n 1 318.2n -1 327.7n -1
-+ 328.2n 1)
+vsquare square 0 pwl(0n -1 207.7n -1 208.2n 1 257.7n 1 258.2n -1 297.7n -1 298.2n 1 307.7n 1
++ 308.2n -1 317.7n -1 318.2n 1 327.7n 1 328.2n -1 347.7n -1 348.2n 1 357.7n 1 358.2n -1 367.7n -1
++ 368.2n 1 377.7n 1 378.2n -1 387.7n -1 388.2n 1)
 bdiff vdiff 0 v = time < {t_sine} ? {fs_level}*v(square) : {fs_level}*cos(2*pi*{f_in}*(time - {t_sine}))
 bdrvp drvp 0 v = v(vcm) + v(vdiff)/2
 bdrvn drvn 0 v = v(vcm) - v(vdiff)/2

@@ -15,9 +15,10 @@ FS_LEVEL = 0.5
 F_IN = 49.21875e6
 T_FIRST = 122.95e-9
 SPACING = 10e-9
-PATTERN = {k: level for k, level in enumerate("++++----+-+--+-+", start=6)}
-FIRST_SINE = 24
-T_SINE = 337.95e-9
+PATTERN = {k: level for k, level in enumerate("++++----+-+--+-+", start=10)}
+PATTERN.update({26: "-", 27: "+"})
+FIRST_SINE = 30
+T_SINE = 397.95e-9
 READ_DELAY = 0.4e-9
 # Next-stage edge after the sampling instant of the same sample
 LATENCY = 11e-9
@@ -42,7 +43,7 @@ def input_at(k):
 
 def square_part(own, other, name):
     """Levels, held values, previous outputs and following inputs of the square pattern."""
-    instants = [k for k in own if k in PATTERN and k - 1 in other]
+    instants = [k for k in own if 10 <= k <= 25 and k - 1 in other]
     levels = np.array([input_at(k) for k in instants])
     values = np.array([own[k] for k in instants])
     previous = np.array([other[k - 1] for k in instants])
