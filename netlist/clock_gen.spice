@@ -103,8 +103,8 @@ xtkb_n trkb trkb_b vss vss sg13_hv_nmos w=6u l=0.6u ng=2
 xtkb_p trkb trkb_b vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2
 
 * summing-node switches
-* Each closes one stage before its channel's output switch, with the other channel's track fall
-* (b4 or a4 instead of a5 or b5), and opens one stage after the other summing switch has opened.
+* Each closes with the other channel's track fall (b4 or a4 instead of a5 or b5), one stage
+* before its channel's output switch and one stage after the other summing switch has opened.
 * Closing with the output switch let the top plate step by the previous held output before it
 * reached x, which left 0.4% (A) and 0.9% (B) of that output on the next held value.
 xsmb_n1 smb b4 vss vss sg13_hv_nmos w=1u l=0.6u ; NOR and taper at the track taper's effort
