@@ -20,8 +20,8 @@ PATTERN.update({26: "-", 27: "+"})
 FIRST_SINE = 30
 T_SINE = 397.95e-9
 READ_DELAY = 0.4e-9
-# Next-stage edge after the sampling instant of the same sample
-LATENCY = 11e-9
+# Next-stage edge after the sampling instant of the same sample (13.6 to 14 ns over the corners)
+LATENCY = 14e-9
 
 
 def channel(data, clock, prefix, threshold):
