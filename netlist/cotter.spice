@@ -24,7 +24,7 @@ xcore bap ban bbp bbn tap tan tbp tbn voutp voutn vcmx
 xtrim tap tan tbp tbn bap ban bbp bbn t5 t4 t3 t2 t1 t0 trka trka_b trkb vcm vdd vss trim_array
 
 * comparator, enabled only during calibration
-xcmp voutp voutn az az_b strobe en en_b decision vbn_cmp vdd vss comparator
+xcmp voutp voutn az az_b strobe samp en en_b decision vbn_cmp vdd vss comparator
 
 * level shifters
 xup5 trim5 t5 t5_b dvdd vdd vss level_up
