@@ -1,33 +1,61 @@
 * Next stage load
-* One bottom-plate-sampled 1 pF network per channel and side.
-* The plate on the vcm side opens at the next-stage edge, which freezes the
-* charge, and the plate on the output side follows at the other channel's edge.
+* One bottom-plate-sampled 1 pF network per channel and side. A channel's
+* capacitors sit at ref while the other channel's edge is high, connect to the
+* output once that channel's hold has begun, and freeze at the channel's own
+* edge, when the plate on the ref side opens.
 cwire_na next_a 0 30f
 cwire_nb next_b 0 30f
-xinv_a next_a next_a_b vdd 0 stage_inv
-xinv_b next_b next_b_b vdd 0 stage_inv
-xbuf_a next_a_b next_a_d vdd 0 stage_inv
-xbuf_b next_b_b next_b_d vdd 0 stage_inv
-xsap voutp nsa_ip nsa_tp next_a next_b next_b_b next_b_d ref vdd 0 stage_side
-xsan voutn nsa_in nsa_tn next_a next_b next_b_b next_b_d ref vdd 0 stage_side
-xsbp voutp nsb_ip nsb_tp next_b next_a next_a_b next_a_d ref vdd 0 stage_side
-xsbn voutn nsb_in nsb_tn next_b next_a next_a_b next_a_d ref vdd 0 stage_side
+
+* Connect phases
+* A hold begins about 1 ns after the other channel's edge falls. Connecting at
+* the edge itself loaded the output while the other channel's summing switch was
+* still closed, which left a share of that channel's output on x.
+xdly_a next_a next_a_dl vdd 0 stage_delay
+xdly_b next_b next_b_dl vdd 0 stage_delay
+xcon_b next_a next_a_dl con_b con_b_n vdd 0 stage_connect
+xcon_a next_b next_b_dl con_a con_a_n vdd 0 stage_connect
+
+* Capacitors of channel A, then B
+xsap voutp nsa_ip nsa_tp next_a next_b con_a con_a_n ref vdd 0 stage_side
+xsan voutn nsa_in nsa_tn next_a next_b con_a con_a_n ref vdd 0 stage_side
+xsbp voutp nsb_ip nsb_tp next_b next_a con_b con_b_n ref vdd 0 stage_side
+xsbn voutn nsb_in nsb_tn next_b next_a con_b con_b_n ref vdd 0 stage_side
 vref ref 0 1.7
 
-.subckt stage_side out plate_in plate_ref own other other_b other_d ref vdd vss
+.subckt stage_side out plate_in plate_ref own reset connect connect_n ref vdd vss
 xc plate_in plate_ref cap_cmim w=25.8u l=25.8u
 xsref plate_ref own ref vss sg13_hv_nmos w=10u l=0.6u
-* Complementary input switch, as the stage's own would be: an NMOS alone
-* reached 3.7 kohm at +FS and ss_hot and slowed the hold's settling. The
-* PMOS half has a buffer of its own, so it adds no load on next_a or next_b.
-xsin out other_b plate_in vss sg13_hv_nmos w=50u l=0.6u
-xsinp out other_d plate_in vdd sg13_hv_pmos w=50u l=0.5u
-xrin plate_in other ref vss sg13_hv_nmos w=10u l=0.6u
-xrref plate_ref other ref vss sg13_hv_nmos w=10u l=0.6u
+* Complementary input switch, as the stage's own would be. An NMOS alone
+* reached 3.7 kohm at +FS and ss_hot and slowed the hold's settling.
+xsin out connect plate_in vss sg13_hv_nmos w=50u l=0.6u
+xsinp out connect_n plate_in vdd sg13_hv_pmos w=50u l=0.5u
+xrin plate_in reset ref vss sg13_hv_nmos w=10u l=0.6u
+xrref plate_ref reset ref vss sg13_hv_nmos w=10u l=0.6u
 .ends stage_side
+
+* Connect while the edge and its delayed copy are both low
+.subckt stage_connect edge delayed connect connect_n vdd vss
+xn1 nor edge vss vss sg13_hv_nmos w=2u l=0.6u
+xn2 nor delayed vss vss sg13_hv_nmos w=2u l=0.6u
+xp1 nor_m edge vdd vdd sg13_hv_pmos w=8u l=0.5u
+xp2 nor delayed nor_m vdd sg13_hv_pmos w=8u l=0.5u
+xinv1 nor connect_n vdd vss stage_inv
+xinv2 connect_n connect vdd vss stage_inv
+.ends stage_connect
+
+* Four slow inverters, about 1.2 ns at tt and 1.7 ns at ss_hot
+.subckt stage_delay in out vdd vss
+xn1 d1 in vss vss sg13_hv_nmos w=1u l=1.2u
+xp1 d1 in vdd vdd sg13_hv_pmos w=2u l=1.2u
+xn2 d2 d1 vss vss sg13_hv_nmos w=1u l=1.2u
+xp2 d2 d1 vdd vdd sg13_hv_pmos w=2u l=1.2u
+xn3 d3 d2 vss vss sg13_hv_nmos w=1u l=1.2u
+xp3 d3 d2 vdd vdd sg13_hv_pmos w=2u l=1.2u
+xn4 out d3 vss vss sg13_hv_nmos w=1u l=1.2u
+xp4 out d3 vdd vdd sg13_hv_pmos w=2u l=1.2u
+.ends stage_delay
 
 .subckt stage_inv a y vdd vss
 xn y a vss vss sg13_hv_nmos w=4u l=0.6u
 xp y a vdd vdd sg13_hv_pmos w=8u l=0.5u
 .ends stage_inv
-

@@ -84,18 +84,28 @@ xb5_n b5 b4 vss vss sg13_hv_nmos w=1.2u l=0.8u ; three gate inputs
 xb5_p b5 b4 vdd vdd sg13_hv_pmos w=3.6u l=0.8u
 
 * track phases
-* trka rises when a5 falls and drops when b4 rises, one stage earlier. trka_b is the taper's middle stage.
-xtka_n1 tka a5 vss vss sg13_hv_nmos w=1u l=0.6u ; NOR into the taper
+* trka rises when a5 falls, a little delayed, and drops when b4 rises, one stage earlier.
+* trka_b is the taper's middle stage. The delay gives the other channel's summing switch
+* room to close between its input switch opening and its output switch closing.
+xa5d1_n a5i a5 vss vss sg13_hv_nmos w=1u l=0.8u ; about 0.3 ns for the pair
+xa5d1_p a5i a5 vdd vdd sg13_hv_pmos w=2u l=0.8u
+xa5d2_n a5d a5i vss vss sg13_hv_nmos w=1u l=0.8u
+xa5d2_p a5d a5i vdd vdd sg13_hv_pmos w=2u l=0.8u
+xb5d1_n b5i b5 vss vss sg13_hv_nmos w=1u l=0.8u ; same as a5
+xb5d1_p b5i b5 vdd vdd sg13_hv_pmos w=2u l=0.8u
+xb5d2_n b5d b5i vss vss sg13_hv_nmos w=1u l=0.8u
+xb5d2_p b5d b5i vdd vdd sg13_hv_pmos w=2u l=0.8u
+xtka_n1 tka a5d vss vss sg13_hv_nmos w=1u l=0.6u ; NOR into the taper
 xtka_n2 tka b4 vss vss sg13_hv_nmos w=1u l=0.6u
-xtka_p1 tka_m a5 vdd vdd sg13_hv_pmos w=2.5u l=0.5u
+xtka_p1 tka_m a5d vdd vdd sg13_hv_pmos w=2.5u l=0.5u
 xtka_p2 tka b4 tka_m vdd sg13_hv_pmos w=2.5u l=0.5u
 xtkab_n trka_b tka vss vss sg13_hv_nmos w=4u l=0.6u ; 250 fF and the trka gate
 xtkab_p trka_b tka vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2
 xtka_n trka trka_b vss vss sg13_hv_nmos w=6u l=0.6u ng=2 ; 400 fF
 xtka_p trka trka_b vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2
-xtkb_n1 tkb b5 vss vss sg13_hv_nmos w=1u l=0.6u ; same as trka
+xtkb_n1 tkb b5d vss vss sg13_hv_nmos w=1u l=0.6u ; same as trka
 xtkb_n2 tkb a4 vss vss sg13_hv_nmos w=1u l=0.6u
-xtkb_p1 tkb_m b5 vdd vdd sg13_hv_pmos w=2.5u l=0.5u
+xtkb_p1 tkb_m b5d vdd vdd sg13_hv_pmos w=2.5u l=0.5u
 xtkb_p2 tkb a4 tkb_m vdd sg13_hv_pmos w=2.5u l=0.5u
 xtkbb_n trkb_b tkb vss vss sg13_hv_nmos w=4u l=0.6u
 xtkbb_p trkb_b tkb vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2
@@ -103,21 +113,29 @@ xtkb_n trkb trkb_b vss vss sg13_hv_nmos w=6u l=0.6u ng=2
 xtkb_p trkb trkb_b vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2
 
 * summing-node switches
-* Each closes with the other channel's track fall (b4 or a4 instead of a5 or b5), one stage
-* before its channel's output switch and one stage after the other summing switch has opened.
-* Closing with the output switch let the top plate step by the previous held output before it
-* reached x, which left 0.4% (A) and 0.9% (B) of that output on the next held value.
-xsmb_n1 smb b4 vss vss sg13_hv_nmos w=1u l=0.6u ; NOR and taper at the track taper's effort
+* Each closes after its channel's input switch has opened and before its output switch
+* closes: b4 or a4, the other channel's track fall, delayed by about 0.4 ns. Closing with
+* the output switch let the top plate step by the previous held output before it reached x,
+* and closing with the input switch still on let x's drift reach the sampled charge.
+xa4d1_n a4i a4 vss vss sg13_hv_nmos w=1u l=1u ; about 0.4 ns for the pair
+xa4d1_p a4i a4 vdd vdd sg13_hv_pmos w=2u l=1u
+xa4d2_n a4d a4i vss vss sg13_hv_nmos w=1u l=1u
+xa4d2_p a4d a4i vdd vdd sg13_hv_pmos w=2u l=1u
+xb4d1_n b4i b4 vss vss sg13_hv_nmos w=1u l=1u ; same as a4
+xb4d1_p b4i b4 vdd vdd sg13_hv_pmos w=2u l=1u
+xb4d2_n b4d b4i vss vss sg13_hv_nmos w=1u l=1u
+xb4d2_p b4d b4i vdd vdd sg13_hv_pmos w=2u l=1u
+xsmb_n1 smb b4d vss vss sg13_hv_nmos w=1u l=0.6u ; NOR and taper at the track taper's effort
 xsmb_n2 smb a3 vss vss sg13_hv_nmos w=1u l=0.6u
-xsmb_p1 smb_m b4 vdd vdd sg13_hv_pmos w=1.5u l=0.5u
+xsmb_p1 smb_m b4d vdd vdd sg13_hv_pmos w=1.5u l=0.5u
 xsmb_p2 smb a3 smb_m vdd sg13_hv_pmos w=1.5u l=0.5u
 xsmbb_n sumb_b smb vss vss sg13_hv_nmos w=2u l=0.6u ; 150 fF
 xsmbb_p sumb_b smb vdd vdd sg13_hv_pmos w=4u l=0.5u
 xsmb_n sumb sumb_b vss vss sg13_hv_nmos w=2.4u l=0.6u ; 150 fF
 xsmb_p sumb sumb_b vdd vdd sg13_hv_pmos w=4.8u l=0.5u
-xsma_n1 sma a4 vss vss sg13_hv_nmos w=1u l=0.6u ; same as sumb
+xsma_n1 sma a4d vss vss sg13_hv_nmos w=1u l=0.6u ; same as sumb
 xsma_n2 sma b3 vss vss sg13_hv_nmos w=1u l=0.6u
-xsma_p1 sma_m a4 vdd vdd sg13_hv_pmos w=1.5u l=0.5u
+xsma_p1 sma_m a4d vdd vdd sg13_hv_pmos w=1.5u l=0.5u
 xsma_p2 sma b3 sma_m vdd sg13_hv_pmos w=1.5u l=0.5u
 xsmab_n suma_b sma vss vss sg13_hv_nmos w=2u l=0.6u
 xsmab_p suma_b sma vdd vdd sg13_hv_pmos w=4u l=0.5u
