@@ -57,6 +57,9 @@ rbb xinbp.boot_top boot_ref 1g noisy=0
 rbbn xinbn.boot_top boot_ref 1g noisy=0
 rxp xcore.xp vcmx 1g noisy=0
 rxn xcore.xn vcmx 1g noisy=0
+* A shunt of 1e12 ohm on every node gives the operating point a DC path. Without it
+* the next stage's connect logic left the operating point unsolved at tt.
+.option rshunt=1e12
 .nodeset v(xcore.ctl)={vdd-0.92} v(xcore.xota.tail)=0.8
 
 * Noiseless read-outs: the charge across A's capacitors, and the held output

@@ -75,13 +75,13 @@ echo "x_cm_v = $&x_cm_v"
 * Clock edges of one ordinary frame, B's hold ending first
 let t_frame = t_step - 60n
 meas tran t_trka_fall when v(xdut.trka)=half fall=1 from=$&t_frame
-let t_look = t_trka_fall - 2n
+let t_look = t_trka_fall - 3n
 meas tran t_strobe when v(xdut.strobe)=half rise=1 from=$&t_look
 meas tran t_nextb when v(next_b)=half fall=1 from=$&t_look
 meas tran t_sumb when v(xdut.sumb)=half fall=1 from=$&t_look
 meas tran t_trkb_rise when v(xdut.trkb)=half rise=1 from=$&t_look
 meas tran t_trkb_fall when v(xdut.trkb)=half fall=1 from=$&t_trka_fall
-let t_look = t_trkb_fall - 2n
+let t_look = t_trkb_fall - 3n
 meas tran t_nexta when v(next_a)=half fall=1 from=$&t_look
 meas tran t_suma when v(xdut.suma)=half fall=1 from=$&t_look
 meas tran t_trka_rise when v(xdut.trka)=half rise=1 from=$&t_look

@@ -100,3 +100,128 @@ covers it. A run marked pending does not exist yet, and the case stays open in
        of channels A and B.
      - Every bench with a next stage drives it only from next_a and next_b, with
        an estimated wire and gate load.
+
+Review of the first build
+-------------------------
+
+The first complete netlist was run end to end: the top testbench at tt and on
+its four mismatch samples, a copy stopped after calibration, a copy with trim
+held at code 32 and a sine, and a copy with a square input that gives each
+channel its own level. Faults C1 to C4 came from a later review of a two-pass
+calibration, which is kept only as a fallback and is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The hold transient at the start of B's hold drove the comparator's second
+       stage to -1.47 V, and its cross-coupled loads held it far from balance at
+       the strobe, so every decision read B below A, calibration ended at code
+       63 and SFDR was 40.5 dB.
+     - high
+     - Both preamplifier stages are shorted from the second-stage auto-zero
+       opening until A's sampling instant (samp falling), so they leave the hold
+       transient balanced. The auto-zero opens 0.4 ns earlier (tap b3), ahead of
+       next_a, and its first-stage switches are 4 um wide so the loop settles.
+       Calibration now ends at code 31 at tt and SFDR is 75.7 dB, but the
+       comparator testbench still counts wrong decisions near balance at tt, the
+       slow corners and on every mismatch sample. Still open.
+     - ``comparator`` bench (rows ``comparator_sign``,
+       ``comparator_sign_mismatch``). Top rows ``trim_step``,
+       ``gain_mismatch`` and ``sfdr_typ``.
+   * - B2
+     - At code 32 the channels differed by 0.45% at DC, a third of the trim
+       range.
+     - medium
+     - Mended with B3. The memory testbench reads -0.075% at tt with trim at 32.
+     - Row ``gain_mismatch_untrimmed`` of the top bench.
+   * - B3
+     - Each hold remembered the other channel's held output, 0.30% in A and
+       0.80% in B, so the channels differed by 0.9% more near fs/2 than at DC.
+     - high
+     - Each summing switch closes after its channel's input switch has opened
+       and about 0.35 ns before its output switch closes (taps a4 and b4
+       delayed by two slow inverters, track rise delayed by two). The memory
+       testbench reads +0.19% in A and +0.15% in B at tt and a gain step of
+       0.063% from DC to 49.22 MHz, so SFDR at tt is 75.7 dB. At ff_cold B
+       still remembers -0.39% and the step is 0.69%, and the slow corners do
+       not settle. Still open.
+     - ``memory`` bench (rows ``memory_a``, ``memory_b``, ``gain_step_hf``). Top
+       row ``sfdr_typ``.
+   * - B4
+     - XSPICE devices cut trtol to 1, and a top run took three times as long.
+     - high
+     - ``set xtrtol=40`` in every deck with XSPICE devices. In the CI run of
+       2026-12-20 the top run at tt took 3379 s with the eight top runs sharing
+       the 8 cores, for 96,681 time points and 388,713 iterations, so the bench
+       allows 80 minutes.
+     - rusage in the top run's log. CI wall time in the README.
+   * - B5
+     - The offset difference between the channels is 1.4 mV one sigma, which a
+       +FS search trims as gain and which is a tone at fs/2.
+     - high
+     - Not mended yet. The steering and summing-node charge must be cut at its
+       source to 0.1 mV one sigma.
+     - Row ``offset_difference`` of the sampling bench. Pending.
+   * - B6
+     - Settling missed 8 ns at ss_hot (16.1 ns) and ss_cold (14.9 ns).
+     - high
+     - OTA tail raised from 1.5 to 2.3 mA with the pair, cascodes and loads
+       scaled alike. The testbenches' next stage got a complementary input
+       switch, because its NMOS alone reached 3.7 kohm at +FS at ss_hot. The
+       summing-node switches are not narrowed yet. The settle testbench reads
+       5.5 ns at tt, 20.0 ns at ss_hot and 12.6 ns at ss_cold. Still open.
+     - Row ``settle`` at every corner.
+   * - B7
+     - The NMOS cascode's swing margin was about 90 mV by construction.
+     - medium
+     - vrefn has its own VGS-multiplier branch (1.07 V at tt), and the cascodes
+       are twice as wide. The PMOS cascodes limited ss_hot and were widened too.
+     - Rows ``swing_margin`` and ``x_window`` at every corner.
+   * - B8
+     - Clock gaps of one or two plain gate delays shrink at ff_cold.
+     - medium
+     - Not mended yet. The delayed track rise of B3 widened the non-overlap
+       to 414 ps at ff_cold, but cm_lead is still 81 ps there.
+     - Rows ``clock_order``, ``nonoverlap`` and ``cm_lead``. Pending.
+   * - B9
+     - The sampling testbench and a fit of the top record disagree on skew.
+     - medium
+     - Not mended yet. The memory testbench's fit at 49.22 MHz reads -0.06 ps
+       at tt with trim at 32.
+     - Row ``skew`` of the sampling bench. Pending.
+   * - B10
+     - The bootstrap's boost PMOS fights its discharge path at turn-off, and
+       its recharge may not finish at ss_cold.
+     - low
+     - Not mended yet.
+     - Top row ``sfdr`` at ss_cold. Pending.
+   * - C1
+     - With one shared SR latch the two-pass search needs 156 cycles.
+     - high
+     - Not built. An output latch for each preamplifier and skipped reads would
+       fit 108 cycles.
+     - Built only if the offset difference stalls between 0.1 and 0.25 mV.
+   * - C2
+     - Averaging two passes hides a dead comparator.
+     - medium
+     - Not built. Round half up, flag a pass that ends at 0 or 63, and plant a
+       stuck-comparator fault.
+     - As C1.
+   * - C3
+     - A sign slip in the second preamplifier makes a bit wrong 29% of the time.
+     - medium
+     - Not built. Cross its inputs and check each preamplifier alone.
+     - As C1.
+   * - C4
+     - Two passes cancel the offset difference in the trim but not in the
+       output.
+     - high
+     - Cut the offset difference at its source, as B5 asks.
+     - As B5.

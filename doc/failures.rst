@@ -76,7 +76,9 @@ ss_hot and 14.9 ns at ss_cold against 8 ns. The loops testbench gives beta
 times GBW of about 155 MHz at tt against 300 MHz planned, because the switch
 junctions on the summing node and the next stage's 1 pF lower beta to about 0.5.
 The next stage then samples an output that has not settled, which is why the
-sfdr row is not met at every corner. This is still open.
+sfdr row is not met at every corner. The tail is now 2.3 mA and the next
+stage's switch complementary, which gives 4.95 ns at tt and 13.3 ns at ss_hot
+(settle testbench). This is still open.
 
 Large weight of node g after the sampling instant
 -------------------------------------------------
@@ -109,3 +111,135 @@ by side on the 8 cores and none had finished after 100 minutes, so the run is
 at least three times slower when eight share the machine. The top testbench has
 no figure yet and its rows stand in the pending list. Still open: fewer devices
 in the clock and logic paths, a shorter schedule, or fewer time points.
+
+Comparator stuck in overload
+----------------------------
+
+In the first complete top run (tt) calibration walked to code 63 and SFDR was
+40.5 dB. At the start of B's hold the held output swings by about 250 mV while
+the OTA settles. The first preamplifier stage followed to +0.3 V and the second
+to -1.46 V, and the second stage's 0.7 cross-coupled loads kept it near -0.5 V
+up to the strobe, so the latch always read B below A (comparator testbench,
+first build). Cutting the cross-coupling to a seventh made the stage linear but
+cost too much gain (two wrong decisions). The stages are now shorted from the
+second-stage auto-zero opening until samp falls, which is A's sampling instant
+and about 3 ns before the strobe. Peak stage outputs during the hold fell to
+about 80 mV.
+
+Auto-zero opening after the next-stage edge
+-------------------------------------------
+
+az fell 0.1 ns after next_a, while the next stage's edge and the summing switch
+were already disturbing vout, so the value stored for A depended on the frame
+before. The first-stage auto-zero also had 30 mV left to settle through its
+1 um switches. az now falls from tap b3, about 0.4 ns earlier, with a dummy gate
+on a3 to keep the rails equal, and the switches are 4 um wide.
+
+Summing switch closing with the output switch
+---------------------------------------------
+
+Each channel's summing switch closed at the same edge as its output switch, so
+the top plate stepped by the previous held output before it reached x. The
+memory testbench read -0.42% in A and -0.88% in B at tt. Closing the summing
+switch one tap earlier gave +0.02% and -0.24%.
+
+Summing switch closing before the input switch opened
+-----------------------------------------------------
+
+One tap earlier was the tap that opens the input switch, and B's summing switch
+closed 20 ps before it. With the bottom plate still on the input, x's drift
+since the last hold reached the sampled charge. A copy of the memory testbench
+with the x and plate voltages saved showed B's top plate 4.8 mV off before
+the switch closed, against 0.3 mV in A. Each summing switch now closes from
+tap a4 or b4 through two slow inverters, about 0.3 ns after its input switch
+opens, and each track rise is delayed by two inverters so the output switch
+still closes 0.35 ns later. In the CI run of 2026-12-20 the memory testbench
+reads +0.19% in A and +0.15% in B at tt. Both channels now remember in the same
+direction, and what is left is their difference, a gain step of 0.063% from DC
+to 49.22 MHz, and the top testbench reads 75.7 dB of SFDR at tt. At ff_cold B
+still remembers -0.39% (gain step 0.69%, SFDR 49.5 dB). The cause there is not
+traced. The gap between the input switch opening and the summing switch
+closing is the first suspect. This is still open.
+
+Tried and not kept for the channel memory
+-----------------------------------------
+
+These runs are copies of the memory testbench at tt:
+
+- Narrower summing switches (25 um) with their drivers unchanged opened 130 ps
+  before the next-stage edge. Memory was small, but only because the order was
+  broken, and clock_order read -130 ps.
+- 25 um switches with smaller drivers, order kept: -0.17% and -0.48%, worse.
+- A differential reset switch across x while both summing switches were open:
+  -0.13% and -0.47%, worse.
+- A short across the OTA output while both track phases were low: +0.06% and
+  -0.16%, against +0.01% and -0.24% without it.
+- Connecting the next stage's capacitors about 1.2 ns after the other channel's
+  edge instead of at it: B unchanged at -0.24%. This is kept, because a stage
+  connects its capacitors when its channel's hold begins.
+
+Next stage with an NMOS input switch
+------------------------------------
+
+The testbenches' next stage had an NMOS input switch only. At +FS and ss_hot it
+reached 3.7 kohm, which with 1 pF set a 3.7 ns tail in the settle testbench.
+It is now complementary. Its PMOS gates first hung on next_a and next_b
+directly, and the extra load delayed next_b so much that clock_order fell to
+120 ps at ss_hot. The PMOS half now has a buffer of its own.
+
+Loops testbench at a fixed x common mode
+----------------------------------------
+
+The loops testbench held the summing nodes at 1.67 V, but vcmx is 1.629 V at
+ff_cold and 1.743 V at ss_cold, so the headroom figures were off by up to 70 mV.
+The servo now follows each corner's vcmx.
+
+vrefn scaled from vcm
+---------------------
+
+A first vrefn taken as a scaled copy of the vcm generator came out 28 mV higher
+at ss_hot than at tt, because its resistor drop grows at the high-resistance
+corner. A VGS multiplier on a 20 uA branch tracks the cascodes better. Widening
+only the NMOS cascodes left 13 mV of swing margin at ss_hot, where the PMOS
+cascode was the limit, so both were widened.
+
+Comparator still deciding wrong near balance
+--------------------------------------------
+
+With the equalized preamplifier the top testbench's calibration now works at
+every corner (code 31 at tt, 33 and 31 on two mismatch samples, 39 at
+ff_cold). The comparator testbench still counts 1 wrong decision of 9 at tt, 2
+at ss_hot, 4 at ss_cold and none at ff_cold, and 1 to 3 on the mismatch samples
+(CI run, 2026-12-20). The first stage has only about 3 ns after the equalizer
+opens and is about 40% settled at the strobe, so the gain there is about 24 mV
+per mV. That leaves the latch's offset under mismatch too large. This is still
+open.
+
+Noise testbench without an operating point
+------------------------------------------
+
+With the next stage's connect logic included, the noise testbench found no
+operating point at tt, ss_cold and ff_cold (gmin and source stepping and the
+transient operating point all failed), so it printed no figure. It now sets
+``.option rshunt=1e12``. On the same deck with the earlier next stage, the
+hold-phase noise at tt was 187 uV without the shunt, from a transient operating
+point, and 139 uV with it. Which of the two states is the circuit's own was not
+traced. Both give an SNR estimate above 62 dB (64.6 and 66.6 dB).
+
+Clock-order window of the settle testbench
+------------------------------------------
+
+The settle testbench looked for the strobe within 2 ns before trka falls. At
+ss_hot the strobe came 2.1 ns before, so the measure took the next frame's
+strobe and clock_order read -19173 ps (CI run, 2026-12-20). The window is now
+3 ns, and ss_hot reads 415 ps.
+
+Settling at ss_hot after the clock changes
+------------------------------------------
+
+The settle testbench read 13.3 ns at ss_hot before the summing switches moved
+behind the input switches and the next stage connected after a delay, and 20.0
+ns after (CI run, 2026-12-20). tt went from 4.95 to 5.54 ns. The track rise is
+about 0.35 ns later, and at ss_hot the next stage's connect edge, about 2 ns
+after the other channel's edge, falls at the start of the hold. The cause of the
+larger loss at ss_hot was not traced. This is still open.

@@ -25,41 +25,56 @@ decisions for each bit.
 
 ## Results
 
-All figures are from schematic simulations (no layout is drawn yet) with the
-sign-off command on this machine. The four corners are tt (3.3 V, 27 C),
-ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C).
-Rows marked open stand in `signoff/pending` with their reason.
+All figures are from schematic simulations (no layout is drawn yet), made by the
+sign-off command on this machine in the CI run of 2026-12-20 on a clean clone,
+except where a row names a `signoff sim` run. The four corners are tt (3.3 V,
+27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C).
+Mismatch rows run at tt on fixed seeds. Rows marked open stand in
+`signoff/pending` with their reason.
 
-| Row | Limit | Figure | Corner | Run | Status |
-|---|---|---|---|---|---|
-| sfdr_typ | at least 66 dB | no figure yet | tt | top | open |
-| sfdr | at least 60 dB | no figure yet | every corner | top | open |
-| spur_mismatch | at most -63 dBc | no figure yet | 4 samples | top | open |
-| cal_cycles_mismatch | at most 128 | no figure yet (82 in the co-simulation smoke deck) | 4 samples | top | open |
-| gain_mismatch, gain_mismatch_mismatch | at most 0.1% | no figure yet | every corner, 4 samples | top | open |
-| power | at most 20 mW | no figure yet | tt | top | open |
-| trim_step (the design's own) | 0.4 to 1.2% | no figure yet | every corner | top | open |
-| offset_difference (the design's own) | at most 0.1 mV, one sigma | 1.4 mV over the first 8 of 20 samples, 0 without mismatch | tt, samples | sampling | open |
-| skew (the design's own) | at most 1 ps, one sigma | 1.5 ps over the first 8 of 20 samples, mean -6.2 ps | tt, samples | sampling | open |
-| settle | at most 8 ns | 6.5 / 16.1 / 14.9 / 4.3 ns | tt / ss_hot / ss_cold / ff_cold | settle | open |
-| ota_pm | at least 60 deg | 83.2 worst | ss_hot | loops | met |
-| boost_n_pm | at least 45 deg | 54.5 worst | ff_cold | loops | met |
-| boost_p_pm | at least 45 deg | 58.3 worst | ff_cold | loops | met |
-| cmfb_pm | at least 45 deg | 86.5 worst | ss_hot | loops | met |
-| preamp_pm | at least 45 deg | 75.5 worst | ff_cold | loops | met |
-| bias_startup | at most 2 us | 0.001 worst | ss_cold | startup | met |
-| snr_estimate (an estimate from .noise) | at least 62 dB | 62.7 worst, 63.8 at tt | ss_hot | noise | met |
-| x_window (the design's own) | at least 100 mV | 200.7 worst | ff_cold | loops | met |
-| swing_margin (the design's own) | at least 150 mV | 13.7 worst, 56.9 at tt | ss_hot | loops | open |
-| clock_order (the design's own) | at least 200 ps | 136.8 worst, 203.4 at tt | ff_cold | settle | open |
-| nonoverlap (the design's own) | at least 300 ps | 251.1 worst, 368.5 at tt | ff_cold | settle | open |
-| steer_lag (the design's own) | at least 100 ps | 227.6 worst | ff_cold | settle | met |
-| steer_lag_max (the design's own) | at most 300 ps | 482.2 worst, 342 at tt | ss_hot | settle | open |
-| cm_lead (the design's own) | at least 100 ps | 80.1 worst, 136.5 at tt | ff_cold | settle | open |
-| cm_lead_max (the design's own) | at most 300 ps | 212.8 worst | ss_hot | settle | met |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Samples | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| sfdr_typ | at least 66 dB | 75.7 | | | | | top | met |
+| sfdr | at least 60 dB | 75.7 | 51.9 | 45.3 | 49.5 | | top | open |
+| sfdr_stretch (stretch) | 70 dB | 75.7 | | | | | top | met |
+| spur_mismatch | at most -63 dBc | | | | | -66.7, -51.0, -52.0, -73.4 | top | open |
+| cal_cycles_mismatch | at most 128 | | | | | 82 on each | top | met |
+| gain_mismatch | at most 0.1% | 0.087 | 0.251 | 0.112 | 0.004 | | top | open |
+| gain_mismatch_mismatch | at most 0.1% | | | | | 0.019, 0.650, 0.624, 0.121 | top | open |
+| gain_mismatch_untrimmed (reported) | | 0.701 | 0.026 | 0.107 | 0.394 | | top | |
+| power | at most 20 mW | 18.57 | | | | | top | met |
+| trim_step (own) | 0.4 to 1.2% | 0.638 | 0.756 | 0.807 | 0.789 | | top | met |
+| tone_half_mismatch (own) | at most -63 dBc | | | | | -60.1, -48.3, -51.0, -79.9 | top | open |
+| settle | at most 8 ns | 5.54 | 19.98 | 12.58 | 3.28 | | settle | open |
+| ota_pm | at least 60 deg | 82.8 | 78.9 | 79.9 | 85.1 | | loops | met |
+| boost_n_pm | at least 45 deg | 59.1 | 61.0 | 59.9 | 58.1 | | loops | met |
+| boost_p_pm | at least 45 deg | 80.0 | 80.7 | 79.9 | 79.8 | | loops | met |
+| cmfb_pm | at least 45 deg | 88.9 | 85.9 | 86.8 | 92.0 | | loops | met |
+| preamp_pm | at least 45 deg | 75.2 | 77.1 | 77.6 | 74.9 | | loops | met |
+| bias_startup | at most 2 us | 0 | 0 | 0.001 | 0 | | startup | met |
+| snr_estimate (an estimate from .noise) | at least 62 dB | 66.6 | 65.7 | 67.8 | 67.7 | | noise, signoff sim | met |
+| x_window (own) | at least 100 mV | 160 | 123 | 292 | 173 | | loops | met |
+| swing_margin (own) | at least 150 mV | 216 | 169 | 229 | 204 | | loops | met |
+| clock_order (own) | at least 200 ps | 315 | 415 | 347 | 220 | | settle, signoff sim | met |
+| nonoverlap (own) | at least 300 ps | 618 | 898 | 630 | 414 | | settle | met |
+| steer_lag (own) | at least 100 ps | 341 | 480 | 352 | 226 | | settle | met |
+| steer_lag_max (own) | at most 300 ps | 341 | 481 | 353 | 226 | | settle | open |
+| cm_lead (own) | at least 100 ps | 138 | 213 | 160 | 81 | | settle | open |
+| cm_lead_max (own) | at most 300 ps | 138 | 214 | 161 | 82 | | settle | met |
+| offset_difference (own) | at most 0.1 mV, one sigma | | | | | 2.3 over 20 | sampling | open |
+| skew (own) | at most 1 ps, one sigma | | | | | 1.02 over 20, mean -6.2 | sampling | open |
+| memory_a (own) | -0.02 to 0.02% | 0.192 | 1.092 | 1.561 | -0.038 | | memory | open |
+| memory_b (own) | -0.02 to 0.02% | 0.151 | 0.438 | 0.873 | -0.391 | | memory | open |
+| gain_step_hf (own) | -0.05 to 0.05% | 0.063 | 2.310 | 1.598 | 0.685 | | memory | open |
+| comparator_sign (own) | 0 wrong | 1 | 2 | 4 | 0 | | comparator | open |
+| comparator_sign_mismatch (own) | 0 wrong | | | | | 2, 1, 2, 3 | comparator | open |
 
-The model, the logic bench and flow, the drawn core and the planted faults are
-not built yet, so their rows are open too.
+The spectrum of the top testbench at tt, from that CI run, is in
+`doc/spectrum_tt.png`, drawn by `benches/plot_spectrum.py` from the run's
+record. The model, the logic bench and flow, the drawn core and the planted
+faults are not built yet, so their rows are open too.
+
+![Spectrum at tt](doc/spectrum_tt.png)
 
 ## Getting started
 
@@ -82,11 +97,20 @@ make test
 
 Both install the Python packages of `requirements.txt` with pip and compile
 `rtl/cal_fsm.sv` for ngspice's d_cosim first. The top testbench is the long one.
-It simulates 2.8 us of the whole circuit, which took about 0.47 s of CPU a
-nanosecond for one run alone. In the one CI run made so far, on a clean clone,
-its eight runs shared the 8 cores and had not finished after 100 minutes. The
-bench keeps the 60 minutes of the plan, so its rows stand open in
-`signoff/pending` until it runs faster.
+It simulates 2.79 us of the whole circuit with `set xtrtol=40`, because any
+XSPICE device otherwise makes ngspice cut trtol to 1 and run three times longer.
+In the CI run of 2026-12-20 the top run at tt took 3379 s for 96,681 time points
+(27,197 rejected) and 388,713 iterations, with all eight top runs sharing the
+8 cores (ngspice rusage in its log). A run on an idle machine is faster, but
+that was not measured for this netlist, so expect `make sim` to take 35 to 60
+minutes. The bench allows 80 minutes.
+
+That CI run (`bash .ci/run` on a clean clone, 8 cores) took 105 minutes of wall
+time, over the 90 minutes it should take, and about 780 CPU minutes, estimated
+from eight busy cores (the eight top runs alone took 439 minutes by ngspice's
+own count). About 60 CPU minutes of other simulations shared the machine for
+part of it. It needs 8 cores, because the eight top runs alone take over 7 CPU
+hours.
 
 ## Ports
 
@@ -96,7 +120,7 @@ bench keeps the 60 minutes of the plan, so its rows stand open in
 | voutp, voutn | out | analog | Held output to the next stage |
 | vcm | out | analog | Common-mode reference for the input driver, 1.7 V |
 | clk | in | vdd | 100 MHz sampling clock |
-| next_a, next_b | out | vdd | Next-stage sampling clocks. The next stage must open its sampling switch on the falling edge of next_a (channel A's held output) and next_b (channel B's) |
+| next_a, next_b | out | vdd | Next-stage sampling clocks. The next stage must open its sampling switch on the falling edge of next_a (channel A's held output) and next_b (channel B's), and must connect its capacitors for a channel only once that channel's hold has begun, about 1.2 ns after the other channel's edge falls |
 | clk_cal | out | dvdd | 50 MHz clock for cal_fsm |
 | cmp | out | dvdd | 1 when B's held output is above A's |
 | cmp_en, trim5 to trim0 | in | dvdd | From cal_fsm |
@@ -109,21 +133,30 @@ testbench runs the RTL through d_cosim with bridges at the dvdd pins.
 
 ## Timing
 
-One frame lasts 20 ns. Times are from the rising edge of trka, at typical, from
-the settle testbench.
+One frame lasts 20 ns. Times are from the rising edge of trka, when B's hold
+begins, at tt, from the settle testbench (`signoff sim`, 2026-12-20).
 
 | Time (ns) | Event |
 |---|---|
-| 0 | trka rises. A's input switches close, and B's summing-node and output switches close, so B's hold begins |
-| 4.8 | The vcmx switches open |
-| 5.0 | samp falls and opens the shared sampling switch, A's sampling instant |
-| 5.3 | A's steering switches open |
-| 6.4 | clk_cal rises |
-| 8.4 | The comparator strobes (calibration only) |
-| 8.8 | next_b falls, and the next stage takes B's held output |
-| 9.0 | B's summing-node switches open |
-| 9.4 | trka falls and opens A's input switches and B's output switches |
+| -0.65 | trkb falls. B's input switches and A's output switches open |
+| -0.31 | B's summing-node switches close, after B's input switches have opened |
+| 0 | trka rises. B's output switches close, so B's hold begins, and A's input switches close |
+| 4.41 | The vcmx switches open |
+| 4.54 | samp falls and opens the shared sampling switch, A's sampling instant |
+| 4.88 | A's steering switches open |
+| 7.83 | The comparator strobes (calibration only) |
+| 8.50 | next_b falls, and the next stage takes B's held output |
+| 8.82 | B's summing-node switches open |
+| 9.40 | trka falls. A's input switches and B's output switches open |
+| 9.66 | A's summing-node switches close |
+| 10.01 | trkb rises. A's output switches close, so A's hold begins |
 | 10 to 20 | The same with A and B exchanged |
+
+Each summing-node switch closes between its input switch opening and its output
+switch closing. Closed with the input switch still on, it lets x's drift since
+the last hold reach the sampled charge. Closed with the output switch, it lets
+the top plate step by the previous held output before it reaches x. Both gave
+the channels unequal memory of each other's held output.
 
 ## Layout of the repository
 
@@ -147,6 +180,8 @@ the settle testbench.
 | loops | AC loop gain of the OTA, boosters and CMFB in hold, and of the comparator preamplifier in auto-zero | phase margins, DC gain, beta times GBW, saturation margins |
 | startup | bias_gen alone with 100 ns, 1 us and 1 ms supply ramps | start-up time, references |
 | noise | Two .noise runs with the switches frozen in track and in hold | SNR estimate |
+| memory | The whole circuit with trim at 32, a square input that gives each channel its own level, then a 49.22 MHz sine | each channel's memory of the other's held output, the gain difference at DC and at 49.22 MHz, skew from the sine fit |
+| comparator | The whole circuit with trim at 32 and the comparator on, B's input stepped around the balance point down to one trim step | wrong decisions against the held outputs the comparator compared, its threshold |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the
 sampled noise is taken as the integrated output noise of each frozen phase.
