@@ -61,8 +61,8 @@ Mismatch rows run at tt on fixed seeds. Rows marked open stand in
 | steer_lag_max (own) | at most 300 ps | 341 | 481 | 353 | 226 | | settle | open |
 | cm_lead (own) | at least 100 ps | 138 | 213 | 160 | 81 | | settle | open |
 | cm_lead_max (own) | at most 300 ps | 138 | 214 | 161 | 82 | | settle | met |
-| offset_difference (own) | at most 0.1 mV, one sigma | | | | | 2.3 over 20 | sampling | open |
-| skew (own) | at most 1 ps, one sigma | | | | | 1.02 over 20, mean -6.2 | sampling | open |
+| offset_difference (own) | at most 0.1 mV, one sigma | | | | | 2.39 over 20 | sampling | open |
+| skew (own) | at most 1 ps, one sigma | | | | | 1.05 over 20, mean -6.2 | sampling | open |
 | memory_a (own) | -0.02 to 0.02% | 0.192 | 1.092 | 1.561 | -0.038 | | memory | open |
 | memory_b (own) | -0.02 to 0.02% | 0.151 | 0.438 | 0.873 | -0.391 | | memory | open |
 | gain_step_hf (own) | -0.05 to 0.05% | 0.063 | 2.310 | 1.598 | 0.685 | | memory | open |
