@@ -193,8 +193,8 @@ calibration, which is kept only as a fallback and is not built.
    * - B9
      - The sampling testbench and a fit of the top record disagree on skew.
      - medium
-     - Not mended yet. The memory testbench's fit at 49.22 MHz reads -0.06 ps
-       at tt with trim at 32.
+     - Not mended yet. The memory testbench's fit at 49.22 MHz reads 0.41 ps
+       at tt with trim at 32 (CI run, 2026-12-20).
      - Row ``skew`` of the sampling bench. Pending.
    * - B10
      - The bootstrap's boost PMOS fights its discharge path at turn-off, and
