@@ -2,21 +2,7 @@
 
 import numpy as np
 
-from cotter.held import HeldDataError
-
-
-def crossings(time, signal, threshold, rising=True):
-    """Times at which signal crosses threshold upward (rising) or downward, interpolated."""
-    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.ndim != 1 or len(time) < 2:
-        raise HeldDataError("time and signal must be 1-D arrays of one length, two points or more")
-    above = signal > threshold
-    if rising:
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
-    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+from cotter.held import HeldDataError, crossings  # noqa: F401
 
 
 def judge(time, difference, az, strobe, decision, threshold, start=0.0):

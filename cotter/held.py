@@ -50,6 +50,20 @@ def read_wrdata(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
+def crossings(time, signal, threshold, rising=True):
+    """Times at which signal crosses threshold upward (rising) or downward, interpolated."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1 or len(time) < 2:
+        raise HeldDataError("time and signal must be 1-D arrays of one length, two points or more")
+    above = signal > threshold
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def held_samples(time, clock, value, threshold, delay):
     """Sample value a fixed delay after each falling crossing of clock through threshold.
 
@@ -64,12 +78,9 @@ def held_samples(time, clock, value, threshold, delay):
         raise HeldDataError("time must hold two or more increasing points")
 
     # Find falling crossings
-    above = clock > threshold
-    falling = np.flatnonzero(above[:-1] & ~above[1:])
-    if falling.size == 0:
+    edge_times = crossings(time, clock, threshold, rising=False)
+    if edge_times.size == 0:
         raise HeldDataError(f"clock never falls through {threshold}")
-    fraction = (clock[falling] - threshold) / (clock[falling] - clock[falling + 1])
-    edge_times = time[falling] + fraction * (time[falling + 1] - time[falling])
 
     # Interpolate the held value
     sample_times = edge_times + delay
