@@ -22,7 +22,7 @@ setup:
 
 # Run the top testbench at typical and plot its spectrum
 sim: setup all
-	signoff sim signoff/cotter.toml top --corner tt
+	signoff sim signoff/cotter.toml top --corner tt --samples 0
 	$(PYTHON) benches/plot_spectrum.py $(TOP_RUN)/record.txt doc/spectrum_tt.png
 
 # Run what CI runs

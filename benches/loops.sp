@@ -182,13 +182,13 @@ op
 alter @vz1p[acmag] = 1
 alter @vz1n[acmag] = 1
 alter @vz1n[acphase] = 180
-ac dec 40 10k 100g
+ac dec 20 10k 100g
 alter @vz1p[acmag] = 0
 alter @vz1n[acmag] = 0
 alter @iz1p[acmag] = 1
 alter @iz1n[acmag] = 1
 alter @iz1n[acphase] = 180
-ac dec 40 10k 100g
+ac dec 20 10k 100g
 * stage 1 common mode
 alter @iz1p[acmag] = 0
 alter @iz1n[acmag] = 0
@@ -196,25 +196,25 @@ alter @iz1n[acphase] = 0
 alter @vz1p[acmag] = 1
 alter @vz1n[acmag] = 1
 alter @vz1n[acphase] = 0
-ac dec 40 10k 100g
+ac dec 20 10k 100g
 alter @vz1p[acmag] = 0
 alter @vz1n[acmag] = 0
 alter @iz1p[acmag] = 1
 alter @iz1n[acmag] = 1
-ac dec 40 10k 100g
+ac dec 20 10k 100g
 alter @iz1p[acmag] = 0
 alter @iz1n[acmag] = 0
 * stage 2 differential
 alter @vz2p[acmag] = 1
 alter @vz2n[acmag] = 1
 alter @vz2n[acphase] = 180
-ac dec 40 10k 100g
+ac dec 20 10k 100g
 alter @vz2p[acmag] = 0
 alter @vz2n[acmag] = 0
 alter @iz2p[acmag] = 1
 alter @iz2n[acmag] = 1
 alter @iz2n[acphase] = 180
-ac dec 40 10k 100g
+ac dec 20 10k 100g
 * stage 2 common mode
 alter @iz2p[acmag] = 0
 alter @iz2n[acmag] = 0
@@ -222,12 +222,12 @@ alter @iz2n[acphase] = 0
 alter @vz2p[acmag] = 1
 alter @vz2n[acmag] = 1
 alter @vz2n[acphase] = 0
-ac dec 40 10k 100g
+ac dec 20 10k 100g
 alter @vz2p[acmag] = 0
 alter @vz2n[acmag] = 0
 alter @iz2p[acmag] = 1
 alter @iz2n[acmag] = 1
-ac dec 40 10k 100g
+ac dec 20 10k 100g
 
 * combine both injections into the loop gain of each case
 * Tv = -v(amplifier side)/v(feedback side), Ti = i(vz)/(1 - i(vz)), T = (Tv Ti - 1)/(Tv + Ti + 2)

@@ -5,11 +5,11 @@
 * Schedule, shared with sampling_post.py, in sampling instants after t_first
 *   0 to 100 ns     supply ramp
 *   up to t_first+195n  zero input, offsets read from the last frames
-*   to t_first+235n     sawtooth rising through zero at every sampling instant
-*   to t_first+275n     the same falling
+*   to t_first+245n     sawtooth rising through zero at every sampling instant
+*   to t_first+295n     the same falling
 * t_first is the first sampling instant, clk rise plus the clock_gen delay to samp.
 * Phases change halfway between two instants, where the sawtooth jumps anyway.
-.param slope=80e6 t_first=122.95n t_stop=412n
+.param slope=80e6 t_first=122.95n t_stop=420n
 .csparam t_stop={t_stop}
 
 * Supplies
@@ -18,8 +18,8 @@ vdvdd dvdd 0 pwl(0 0 100n {dvdd})
 
 * Input driver, 25 ohm per side around the vcm port
 bsaw saw 0 v = time - {t_first} - 10n*floor((time - {t_first} + 5n)/10n)
-bdiff vdiff 0 v = time < {t_first}+195n ? 0 : time < {t_first}+235n ? {slope}*v(saw) :
-+ time < {t_first}+275n ? -{slope}*v(saw) : 0
+bdiff vdiff 0 v = time < {t_first}+195n ? 0 : time < {t_first}+245n ? {slope}*v(saw) :
++ time < {t_first}+295n ? -{slope}*v(saw) : 0
 bdrvp drvp 0 v = v(vcm) + v(vdiff)/2
 bdrvn drvn 0 v = v(vcm) - v(vdiff)/2
 rsp drvp vinp 25

@@ -13,7 +13,10 @@ from cotter import held  # noqa: E402
 # Schedule of benches/sampling.sp, in seconds
 SLOPE = 80e6
 # Windows on the next-stage edges, which follow the sampling instants by about 14 ns
-PHASES = {"zero": (290e-9, 330e-9), "rising": (334e-9, 370e-9), "falling": (374e-9, 410e-9)}
+# A held value carries a small share of the input at its next-stage edge, through
+# the tracking channel's open summing switch. Each window therefore keeps only the
+# samples whose instant and edge fall in the same input phase.
+PHASES = {"zero": (280e-9, 318e-9), "rising": (334e-9, 368e-9), "falling": (384e-9, 418e-9)}
 READ_DELAY = 0.4e-9
 
 

@@ -47,8 +47,10 @@ save voutp voutn xdut.trka xdut.trkb xdut.xcore.xp xdut.xcore.xn next_a next_b
 tran 20p $&t_stop 0 0.1n uic
 
 * Hold start: the track signal of the channel now in output, rising after t_step
+* At ss_hot the previous frame's track rise comes 0.6 ns after t_step, so the
+* search starts 3 ns later, still ahead of the wanted rise at every corner.
 let half = supply/2
-let t_from = t_step - 1n
+let t_from = t_step + 3n
 meas tran t_a when v(xdut.trka)=half rise=1 from=$&t_from
 meas tran t_b when v(xdut.trkb)=half rise=1 from=$&t_from
 let t_hold = t_a

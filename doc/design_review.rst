@@ -166,8 +166,12 @@ calibration, which is kept only as a fallback and is not built.
      - The offset difference between the channels is 1.4 mV one sigma, which a
        +FS search trims as gain and which is a tone at fs/2.
      - high
-     - Not mended yet. The steering and summing-node charge must be cut at its
-       source to 0.1 mV one sigma.
+     - Not mended. Turning off the mismatch of one switch group at a time on
+       one sample shows that the steering switches' channel charge sets most
+       of it and the summing-node switches the rest. For a fixed on-resistance
+       that charge error cannot be sized down 20 times, so the charge must be
+       kept off the top plate or B's offset trimmed, which changes the
+       architecture and is to be reviewed first.
      - Row ``offset_difference`` of the sampling bench. Pending.
    * - B6
      - Settling missed 8 ns at ss_hot (16.1 ns) and ss_cold (14.9 ns).
@@ -175,8 +179,11 @@ calibration, which is kept only as a fallback and is not built.
      - OTA tail raised from 1.5 to 2.3 mA with the pair, cascodes and loads
        scaled alike. The testbenches' next stage got a complementary input
        switch, because its NMOS alone reached 3.7 kohm at +FS at ss_hot. The
-       summing-node switches are not narrowed yet. The settle testbench reads
-       5.5 ns at tt, 20.0 ns at ss_hot and 12.6 ns at ss_cold. Still open.
+       summing-node switches are not narrowed yet. The settle testbench timed
+       the wrong hold at ss_hot and now reads 5.5 ns at tt, 13.1 ns at ss_hot,
+       12.6 ns at ss_cold and 3.3 ns at ff_cold. The slow tail at the slow
+       corners is not set by the boosters, the CMFB or the trim switches. Still
+       open.
      - Row ``settle`` at every corner.
    * - B7
      - The NMOS cascode's swing margin was about 90 mV by construction.
@@ -187,14 +194,21 @@ calibration, which is kept only as a fallback and is not built.
    * - B8
      - Clock gaps of one or two plain gate delays shrink at ff_cold.
      - medium
-     - Not mended yet. The delayed track rise of B3 widened the non-overlap
-       to 414 ps at ff_cold, but cm_lead is still 81 ps there.
-     - Rows ``clock_order``, ``nonoverlap`` and ``cm_lead``. Pending.
+     - The delayed track rise of B3 widened the non-overlap to 414 ps at
+       ff_cold. The steering drivers are 1.5 times wider, and their gates on
+       the samp predriver delay samp a little, and the cm driver is stronger.
+       The settle testbench reads cm_lead 123 to 288 ps and steering lag 117
+       to 288 ps over the corners.
+     - Rows ``clock_order``, ``nonoverlap``, ``cm_lead`` and ``steer_lag``
+       at every corner.
    * - B9
      - The sampling testbench and a fit of the top record disagree on skew.
      - medium
-     - Not mended yet. The memory testbench's fit at 49.22 MHz reads 0.41 ps
-       at tt with trim at 32 (CI run, 2026-12-20).
+     - The sampling testbench was wrong. Its windows took samples whose
+       next-stage edge fell in the next input phase, and a held value carries a
+       small share of the input at that edge. With clean samples only, the CI
+       run's 20 samples give a mean of +1.1 ps and 1.02 ps one sigma, near the
+       memory testbench's 0.41 ps at tt. The steering bodies are still on g.
      - Row ``skew`` of the sampling bench. Pending.
    * - B10
      - The bootstrap's boost PMOS fights its discharge path at turn-off, and

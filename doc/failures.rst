@@ -241,5 +241,65 @@ The settle testbench read 13.3 ns at ss_hot before the summing switches moved
 behind the input switches and the next stage connected after a delay, and 20.0
 ns after (CI run, 2026-12-20). tt went from 4.95 to 5.54 ns. The track rise is
 about 0.35 ns later, and at ss_hot the next stage's connect edge, about 2 ns
-after the other channel's edge, falls at the start of the hold. The cause of the
-larger loss at ss_hot was not traced. This is still open.
+after the other channel's edge, falls at the start of the hold. The larger loss
+at ss_hot came from the testbench, as the note on its hold timing below shows.
+
+Offset difference from the steering switches
+--------------------------------------------
+
+Mismatch sample 18 of the sampling testbench has an offset difference of
++3.99 mV. Hand-run copies of its deck with the mismatch of one group of sha_core
+switches turned off (``mm_ok=0``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch turned off
+     - Offset difference (mV)
+   * - none
+     - +3.99
+   * - steering switches
+     - -0.97
+   * - summing-node switches
+     - +2.29
+   * - every switch of the core
+     - -0.09
+
+The capacitors, the OTA and the next stage leave less than 0.1 mV, so the
+switches' channel charge is the whole cause, the steering switches first. When a
+steering switch opens, its top plate hangs on 1 pF to a driven bottom plate and
+node g floats on about 0.1 pF, so most of the charge lands on the top plate. The
+kit's mismatch model varies each device's threshold and also its length by 3 nm
+whatever its size. For a fixed on-resistance the charge error from length is
+about σL·L/(μ·Ron), so narrowing the switches trades it one for one against the
+tracking constant and the bandwidth mismatch between the channels. Cutting the
+100 um steering switches to reach 0.1 mV would need more than 20 times their
+on-resistance. The remaining routes are to keep the steering charge off the top
+plate or to trim B's offset at reset, and both change the architecture, which
+must be reviewed before it is built. This is still open.
+
+Skew read from samples of the wrong input phase
+-----------------------------------------------
+
+The sampling testbench read -6.2 ps of mean skew, against about +0.4 ps from
+the memory testbench's sine fit. A held value carries a small share of the input
+at its next-stage edge, through the tracking channel's open summing switch, and
+the edge follows the sampling instant by about 14 ns. The windows of
+sampling_post.py took one ramp sample of each phase whose edge already fell in
+the next phase, and took A's first ramp sample as a zero-input one. Read again
+with only samples whose instant and edge fall in the same phase, the CI run's 20
+samples give +1.1 ps of mean skew and 1.02 ps one sigma, and the offset
+difference keeps its 2.39 mV. The ramp phases are now 50 ns long, so each channel
+keeps two clean samples a phase.
+
+Settle testbench timing the wrong hold at ss_hot
+------------------------------------------------
+
+The settle testbench took the first track rise after t_step - 1 ns as the start
+of the long hold. Since the track rise was delayed for the channel memory, the
+previous frame's track rise comes at t_step + 0.6 ns at ss_hot, so the 20.0 ns
+there was counted from a hold that ends 7 ns later. The long hold starts at
+t_step + 6.5 ns and its error stays above 1 mV for 13.1 ns. The search now starts
+at t_step + 3 ns. With the booster tails 1.7 times larger (either booster or
+both), the last 1 mV crossing at ss_hot moved by less than 0.1 ns, so the
+boosters do not set the slow part of the hold.

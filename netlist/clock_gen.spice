@@ -30,7 +30,7 @@ xs_p samp samp_b vdd vdd sg13_hv_pmos w=14u l=0.5u ng=2
 
 * vcmx switch drive
 * Taken one stage ahead of the samp predriver, so cm falls about 0.2 ns before samp.
-xcm_n cm dl3 vss vss sg13_hv_nmos w=4u l=0.6u ; 100 fF
+xcm_n cm dl3 vss vss sg13_hv_nmos w=6u l=0.6u ; cm lead 123 ps at ff_cold, 288 ps at ss_hot
 xcm_p cm dl3 vdd vdd sg13_hv_pmos w=6u l=0.5u ng=2
 xcmb_n cm_b cm vss vss sg13_hv_nmos w=2.5u l=0.6u ; 100 fF
 xcmb_p cm_b cm vdd vdd sg13_hv_pmos w=5u l=0.5u
@@ -159,18 +159,18 @@ xnxa_p nexta nxa_n vdd vdd sg13_hv_pmos w=6u l=0.5u ng=2
 * steering switches
 * Gated by the samp predriver instead of samp, with a weaker two-stage path, so sta and stb fall
 * just after samp.
-xsta_n1 sta_b dl4 sta_m vss sg13_hv_nmos w=4u l=0.6u ; NAND, 250 fF
-xsta_n2 sta_m a2 vss vss sg13_hv_nmos w=4u l=0.6u
-xsta_p1 sta_b dl4 vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2
+xsta_n1 sta_b dl4 sta_m vss sg13_hv_nmos w=6u l=0.6u ; NAND
+xsta_n2 sta_m a2 vss vss sg13_hv_nmos w=6u l=0.6u
+xsta_p1 sta_b dl4 vdd vdd sg13_hv_pmos w=18u l=0.5u ng=2 ; its gate load on dl4 also widens the cm lead
 xsta_p2 sta_b a2 vdd vdd sg13_hv_pmos w=2u l=0.5u ; qualifier settles 1 ns ahead
-xsta_n sta sta_b vss vss sg13_hv_nmos w=16u l=0.6u ng=2 ; 250 fF
-xsta_p sta sta_b vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2
-xstb_n1 stb_b dl4 stb_m vss sg13_hv_nmos w=4u l=0.6u ; same as sta
-xstb_n2 stb_m b2 vss vss sg13_hv_nmos w=4u l=0.6u
-xstb_p1 stb_b dl4 vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2
+xsta_n sta sta_b vss vss sg13_hv_nmos w=24u l=0.6u ng=4 ; steering lag 117 ps at ff_cold, 288 ps at ss_hot
+xsta_p sta sta_b vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2
+xstb_n1 stb_b dl4 stb_m vss sg13_hv_nmos w=6u l=0.6u ; same as sta
+xstb_n2 stb_m b2 vss vss sg13_hv_nmos w=6u l=0.6u
+xstb_p1 stb_b dl4 vdd vdd sg13_hv_pmos w=18u l=0.5u ng=2
 xstb_p2 stb_b b2 vdd vdd sg13_hv_pmos w=2u l=0.5u
-xstb_n stb stb_b vss vss sg13_hv_nmos w=16u l=0.6u ng=2
-xstb_p stb stb_b vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2
+xstb_n stb stb_b vss vss sg13_hv_nmos w=24u l=0.6u ng=4
+xstb_p stb stb_b vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2
 
 * comparator phases
 * strobe is a5 and b1 low, late in each A half; az is b3 and b5 low, through B's hold.
