@@ -39,3 +39,27 @@ signoff:
 
 clean:
 	rm -rf build
+
+# Crossed corners, outside CI
+CROSSED_CONFIG := crossed/cotter_crossed.toml
+CROSSED_OUT := build/crossed
+CROSSED_CORNERS := ss_cold_typ ff_hot_low tt_hot_high sf_nom fs_nom ss_fast_rc ff_slow_rc
+CROSSED_BENCHES := comparator settle loops noise startup
+CROSSED_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),$(CROSSED_OUT)/$(bench)/$(corner).log))
+
+.PHONY: crossed crossed-runs
+
+# Run each short bench at each crossing, two at a time, then write the table
+crossed: setup
+	$(MAKE) -j2 crossed-runs
+	$(PYTHON) crossed/table.py $(CROSSED_CONFIG) $(CROSSED_OUT) doc/crossed_corners.rst
+
+crossed-runs: $(CROSSED_LOGS)
+
+# Keep going after a failed run so that the table can show it
+$(CROSSED_OUT)/%.log:
+	@mkdir -p $(dir $@)
+	@echo "== crossed $(subst /, at ,$*)"
+	signoff sim $(CROSSED_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
+		--samples 0 -j 1 --out $(CROSSED_OUT)/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+	@mv $@.part $@
