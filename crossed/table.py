@@ -33,8 +33,8 @@ def limit_text(row):
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}{unit}"
     if "min" in row:
-        return f">= {row['min']:g}{unit}"
-    return f"<= {row['max']:g}{unit}"
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
 
 
 def read_run(log):

@@ -1,0 +1,411 @@
+Crossed corners
+===============
+
+The sign-off configuration judges every row at four corners (tt, ss_hot,
+ss_cold and ff_cold), where process, passives, supply and temperature move
+together. The specification's ranges also allow them to cross, so each block's
+shortest testbench is run once more at seven crossings before the corners count
+as closed. These runs are not part of CI.
+
+Running the crossings
+---------------------
+
+You run every crossing with::
+
+    make crossed
+
+The target runs five testbenches at seven crossings, two ngspice processes at a
+time, and then rewrites the tables below from the results. Each run is one
+``signoff sim`` of ``crossed/cotter_crossed.toml`` with ``--samples 0``, and you
+can repeat one of them alone, for example::
+
+    signoff sim crossed/cotter_crossed.toml settle --corner ss_fast_rc --samples 0
+
+The configuration includes ``signoff/cotter.toml``, so the testbenches, rows and
+limits are exactly those of the sign-off, and only the corners are added. It is
+kept out of ``signoff/`` because CI runs every configuration there. Each run's
+deck, log and figures are kept in ``build/crossed/BENCH/CROSSING/``, with the
+sign-off's own verdict in ``build/crossed/BENCH/CROSSING.log``. A run is not
+repeated while its log exists, so delete ``build/crossed`` to run everything
+again.
+
+The whole target took 132 minutes of CPU time (66.8 minutes of wall time on
+two lanes) on this machine. Each comparator run takes about 9 minutes, each
+settle run about 5, each loops run about 3, and the noise and startup runs a few
+seconds.
+
+Testbenches
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 40
+
+   * - Testbench
+     - Blocks
+     - Rows
+   * - loops
+     - ota, boost_n, boost_p, cmfb, comparator preamplifier
+     - ota_pm, boost_n_pm, boost_p_pm, cmfb_pm, preamp_pm, x_window, swing_margin
+   * - startup
+     - bias_gen
+     - bias_startup
+   * - noise
+     - sampling network and OTA
+     - snr_estimate
+   * - settle
+     - sha_core, clock_gen, bootstrap
+     - settle, clock_order, nonoverlap, steer_lag, steer_lag_max, cm_lead, cm_lead_max
+   * - comparator
+     - comparator, level_up, level_down
+     - comparator_sign
+
+The top, memory and sampling testbenches are left out of this pass because a
+single run of each takes too long. The mismatch rows (comparator_sign_mismatch)
+are left out too, because ``--samples 0`` runs the nominal circuit only.
+
+Crossings
+---------
+
+Each crossing takes dvdd from the same end of its range as vdd: 1.08 V with
+3.0 V, 1.2 V with 3.3 V and 1.32 V with 3.6 V. Both supplies come from the same
+kind of regulator, so a stress that lowers one is taken to lower the other. The
+clock gates on dvdd then slow down or speed up together with the analog blocks
+on vdd. Resistors and capacitors are typical unless named. The design has
+no HBT, so the HBT corner is left typical.
+
+ss_cold_typ
+   Slow transistors at 3.0 V and -40 C with typical passives. It separates the
+   transistors' share of the ss_cold misses from that of the wcs passives.
+
+ff_hot_low
+   Fast transistors at 3.0 V and 85 C. Hot fast devices at the low supply test
+   the headroom rows with a low threshold but a low mobility.
+
+tt_hot_high
+   Typical transistors at 3.6 V and 85 C, the highest supply with the hottest
+   devices.
+
+sf_nom and fs_nom
+   The skewed process corners at 3.3 V and 27 C. These unbalance NMOS against
+   PMOS, which moves the bias points, the cascode margins and the clock edges
+   that a fast NMOS and a slow PMOS (or the reverse) drive.
+
+ss_fast_rc
+   Slow transistors with bcs resistors and capacitors, at 3.0 V and 85 C. The
+   low supply and the heat are where the slow transistors already fare worst
+   (settle, x_window, swing_margin and snr_estimate are all lowest at ss_hot),
+   and the small bcs capacitors raise kT/C noise and lighten the loads that set
+   the phase margins.
+
+ff_slow_rc
+   Fast transistors with wcs resistors and capacitors, at 3.6 V and -40 C. The
+   fast devices at the high supply and in the cold give the shortest gate delays
+   (cm_lead and clock_order are smallest at ff_cold) and the highest loop gains
+   (boost_n_pm and preamp_pm are lowest at ff_cold), while the large wcs
+   capacitors slow the edges that the switches and their RC loads set.
+
+Results
+-------
+
+All figures are from the schematics, without layout parasitics other than the
+estimated wire loads. A figure in bold misses its limit.
+
+.. crossed table start
+
+The figures below were simulated on 2026-12-20 from the schematics, benches and rows of commit 0789629.
+
+.. list-table:: Crossings
+   :header-rows: 1
+   :widths: 14 8 8 8 10 14
+
+   * - Crossing
+     - Process
+     - vdd (V)
+     - dvdd (V)
+     - Temperature (C)
+     - Resistors/capacitors
+   * - ss_cold_typ
+     - ss
+     - 3.0
+     - 1.08
+     - -40
+     - typ/typ
+   * - ff_hot_low
+     - ff
+     - 3.0
+     - 1.08
+     - 85
+     - typ/typ
+   * - tt_hot_high
+     - tt
+     - 3.6
+     - 1.32
+     - 85
+     - typ/typ
+   * - sf_nom
+     - sf
+     - 3.3
+     - 1.20
+     - 27
+     - typ/typ
+   * - fs_nom
+     - fs
+     - 3.3
+     - 1.20
+     - 27
+     - typ/typ
+   * - ss_fast_rc
+     - ss
+     - 3.0
+     - 1.08
+     - 85
+     - bcs/bcs
+   * - ff_slow_rc
+     - ff
+     - 3.6
+     - 1.32
+     - -40
+     - wcs/wcs
+
+.. list-table:: Figures by crossing (misses in bold)
+   :header-rows: 1
+   :widths: 14 10 8 8 8 8 8 8 8
+
+   * - Row
+     - Limit
+     - ss_cold_typ
+     - ff_hot_low
+     - tt_hot_high
+     - sf_nom
+     - fs_nom
+     - ss_fast_rc
+     - ff_slow_rc
+   * - settle
+     - at most 8 ns
+     - **11.56 miss**
+     - 7.886
+     - 5.049
+     - 5.72
+     - 5.374
+     - **16.83 miss**
+     - 3.972
+   * - ota_pm
+     - at least 60 deg
+     - 79.5
+     - 81.13
+     - 82.17
+     - 82.84
+     - 82.67
+     - 78.73
+     - 84.9
+   * - boost_n_pm
+     - at least 45 deg
+     - 59.73
+     - 59.05
+     - 59.2
+     - 59.58
+     - 58.67
+     - 64.24
+     - 58.29
+   * - boost_p_pm
+     - at least 45 deg
+     - 80.22
+     - 80.63
+     - 79.95
+     - 79.87
+     - 80.2
+     - 81.95
+     - 79.09
+   * - cmfb_pm
+     - at least 45 deg
+     - 87.16
+     - 88.51
+     - 88.76
+     - 89.04
+     - 88.81
+     - 87.02
+     - 90.78
+   * - preamp_pm
+     - at least 45 deg
+     - 76.56
+     - 74.97
+     - 75.18
+     - 75.31
+     - 75.18
+     - 74.93
+     - 77.55
+   * - bias_startup
+     - at most 2 us
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.001
+   * - snr_estimate
+     - at least 62 dB
+     - 67.57
+     - 65.67
+     - 65.73
+     - 66.61
+     - 66.51
+     - 65.19
+     - 68.1
+   * - x_window
+     - at least 100 mV
+     - 278.1
+     - **21.78 miss**
+     - **46.6 miss**
+     - 178.7
+     - 141
+     - **75.24 miss**
+     - 199.7
+   * - swing_margin
+     - at least 150 mV
+     - 233.3
+     - 169.1
+     - 225
+     - 229.6
+     - 202.8
+     - **-66.76 miss**
+     - 193.1
+   * - clock_order
+     - at least 200 ps
+     - 344.3
+     - 357.2
+     - 317.9
+     - 291.8
+     - 330.3
+     - 402.5
+     - 220.6
+   * - nonoverlap
+     - at least 300 ps
+     - 620.1
+     - 729.9
+     - 658.5
+     - 612.8
+     - 627
+     - 902.4
+     - 415
+   * - steer_lag
+     - at least 100 ps
+     - 350.2
+     - 391
+     - 373.8
+     - 323
+     - 360.1
+     - 473.5
+     - 224.2
+   * - steer_lag_max
+     - at most 300 ps
+     - **350.5 miss**
+     - **391.4 miss**
+     - **373.9 miss**
+     - **323.2 miss**
+     - **360.1 miss**
+     - **474 miss**
+     - 224.2
+   * - cm_lead
+     - at least 100 ps
+     - 162.3
+     - 163.2
+     - 133.5
+     - 139
+     - 136
+     - 219
+     - **78.9 miss**
+   * - cm_lead_max
+     - at most 300 ps
+     - 162.7
+     - 163.7
+     - 133.8
+     - 139.1
+     - 136.1
+     - 219.4
+     - 79
+   * - comparator_sign
+     - at most 0
+     - **1 miss**
+     - **not measured**
+     - **2 miss**
+     - **3 miss**
+     - **1 miss**
+     - **3 miss**
+     - **1 miss**
+
+.. crossed table end
+
+Misses
+------
+
+Every crossing misses at least one row. The rows that already miss at the
+locked corners (settle, steer_lag_max, cm_lead and comparator_sign, which stand
+in ``signoff/pending``) miss here too, and the headroom rows x_window and
+swing_margin, met at every locked corner, miss at three crossings. No circuit
+was changed for these runs.
+
+Headroom of the OTA
+   x_window misses at ff_hot_low (21.8 mV), tt_hot_high (46.6 mV) and
+   ss_fast_rc (75.2 mV) against 100 mV. In each case the input pair's own
+   margin (``sat_in_mv`` in the loops log) sets it, against 278 mV at
+   ss_cold_typ. The locked corners never put a low threshold and heat
+   together, but at these crossings the input devices' VGS is small, so their
+   source rises toward the cascode node that the NMOS booster holds at vrefn.
+   The bias generator's vcm also falls from 1.80 V at ss_cold_typ to 1.56 V at
+   ff_hot_low and 1.71 V at tt_hot_high. This is the region of fault B7
+   (vrefn derived from vcm).
+
+   swing_margin misses at ss_fast_rc (-66.8 mV against 150 mV). There vcm falls
+   to 1.52 V while vcmx stays at 1.79 V (in every other run vcmx sits 15 to
+   40 mV below vcm), so the output common mode sits about 270 mV below x and the
+   NMOS cascodes keep only 183 mV of the 250 mV swing. Both references are
+   VGS multipliers under a resistor drop in bias_gen, and why the vcm branch
+   alone moves with the bcs resistors is not traced.
+
+Hold settling
+   settle misses at ss_cold_typ (11.6 ns) and ss_fast_rc (16.8 ns) against
+   8 ns, as at ss_cold (12.6 ns) and ss_hot (20.0 ns). This is fault B6, the
+   heavy summing node with the slow transistors' low GBW. The typical
+   passives at ss_cold_typ save only 1 ns, so the transistors, not the wcs
+   capacitors, set the miss. ff_hot_low meets it with 0.11 ns to spare.
+
+Steering lag
+   steer_lag_max misses at six crossings (323 to 474 ps against 300 ps) and is
+   met only at ff_slow_rc (224 ps). This is the open row in
+   ``signoff/pending``: the steering drivers are weak for the 100 um switches.
+
+Clock edges at fast corners
+   cm_lead misses at ff_slow_rc (78.9 ps against 100 ps), as at ff_cold
+   (81 ps). This is fault B8, the vcmx edge only one plain gate ahead of samp.
+   clock_order at ff_slow_rc (220.6 ps) and nonoverlap (415 ps) keep little
+   margin for the same reason.
+
+Comparator
+   comparator_sign misses at every crossing where it was measured (1 to 3
+   wrong decisions). The comparator's flip point is off zero by -0.75 mV at
+   tt_hot_high, -1.02 mV at sf_nom, +0.34 mV at fs_nom and -2.41 mV at
+   ss_fast_rc (``cmp_threshold_uv`` in the log), so the 0.25 to 0.5 mV steps
+   on one side are decided wrongly. This is fault B1, being fixed elsewhere.
+   At ss_fast_rc the held difference also jumps by about 4 mV between frames
+   (-3.8 mV where +0.5 mV was set), because the holds do not settle there.
+
+   Two of these runs do not test what the row means:
+
+   - At ss_cold_typ the testbench read the balance with no extra input as
+     -20.5 mV, so the steps were centred about 20 mV off the true balance. Only
+     one of the ten decisions (-1.28 mV, decided above) had a small input, so
+     its count of 1 says little.
+   - At ff_hot_low the testbench stopped with an ngspice error before any
+     decision. The clock divider started in the other parity there, so the
+     auto-zero opened at 216.5 and 236.5 ns and the strobes came at 206.3 and
+     226.3 ns (near 226 and 236 ns at the other crossings). The first run looks
+     for the auto-zero opening after 225 ns and ends at 240 ns, so the strobe
+     after 236.5 ns lies beyond its end and every later measure failed. The
+     row is not measured there.
+
+Rows that hold everywhere
+   The phase margins (ota_pm at least 78.7 deg, boost_n_pm at least 58.3 deg),
+   bias_startup and snr_estimate (65.2 dB at the lowest, at ss_fast_rc with the
+   small bcs capacitors and 85 C) are met at every crossing.
