@@ -108,8 +108,8 @@ ff_slow_rc
 Results
 -------
 
-All figures are from the schematics, without layout parasitics other than the
-estimated wire loads. A figure in bold misses its limit.
+All figures are from the schematics with their estimated wire loads, because no
+layout is drawn yet. A figure in bold misses its limit.
 
 .. crossed table start
 
