@@ -239,3 +239,90 @@ calibration, which is kept only as a fallback and is not built.
      - high
      - Cut the offset difference at its source, as B5 asks.
      - As B5.
+
+Review of the offset trim change
+--------------------------------
+
+The offset difference cannot be cut at its source by sizing (B5), so an offset
+trim on channel B, searched at reset before the gain, was proposed (see the
+offset trim page). A reviewer who had no part in it got only the specification,
+the plan and the proposal, and worked cases through it by reading and
+arithmetic. The proposal now carries these fixes. It is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - A source that ignores the requested level fails silently. Held at +FS,
+       the offset search trims 2.39 mV plus the untrimmed gain mismatch times
+       full scale, the gain search ends at 32, and both tones are near -53 dBc.
+       The specification also calibrates from a full-scale DC input alone.
+     - high
+     - Make the zero input inside the circuit: during the offset search both
+       channels' bottom plates track vcm through their own matched switches
+       while the input switches stay open. No level output is needed. Flag a
+       search that ends at 0 or 63.
+     - Top bench with the offset search, on the four mismatch samples.
+   * - O2
+     - A majority of three contradicts the specification's majority of five.
+       Each decision compares two held samples, so its noise is about 248 uV
+       rms, and a majority of three is wrong 11% of the time one LSB from
+       balance.
+     - high
+     - Vote in both hold phases with a second preamplifier whose inputs are
+       crossed, each with its own latch. A majority of five then takes 8 cycles
+       a bit, about 108 cycles for 12 bits.
+     - Row ``cal_cycles_mismatch`` and the logic bench.
+   * - O3
+     - A successive-approximation search truncates, so the residual offset is
+       about 0.12 mV rms before noise, and the comparator's auto-zero residual
+       stays in the output.
+     - medium
+     - Round with a half-LSB cell on A's copy, take the votes of O2, and read
+       the trimmed offset difference on the top bench.
+     - A top-bench row on the trimmed offset difference.
+   * - O4
+     - 0.2 fC per unit and side with opposite signs moves the differential
+       output by 0.4 mV, not 0.2 mV.
+     - medium
+     - Divide the reference step to 0.05 V of effective swing per unit.
+     - Offset trim step on the top bench.
+   * - O5
+     - A reference step from the bias current through rppd shrinks to 0.68
+       times at -40 C, so the range falls to about 4.2 mV and 8 to 12% of parts
+       saturate.
+     - medium
+     - Take vcm plus and minus the step from the divider that sets vcm, add a
+       seventh bit (about 116 cycles), and flag saturation.
+     - Offset trim range at every corner.
+   * - O6
+     - About 150 to 200 more devices and 0.26 us more make a top run about 48
+       CPU minutes.
+     - medium
+     - Drive each bit's p and n switches from one gate, and build A's copy as
+       one switched cell a side with unswitched dummies.
+     - CI wall time in the README.
+   * - O7
+     - A level edge at 7 ns reaches a counted read only 18 ns later.
+     - low
+     - Removed by O1.
+     - As O1.
+   * - O8
+     - The offset array's bottom plates sit at the reference step through B's
+       hold, so a code change at 7 ns moves B 1.8 ns before the strobe.
+     - low
+     - Latch the offset code on the rise of trk_b.
+     - Logic bench.
+   * - O9
+     - The port lists leave out the offset code, its level shifters and reset
+       values, and A's mid-code copy adds 6.4 mV to both channels' shared
+       offset.
+     - low
+     - List the ports. Make the bits bipolar so that mid-code adds nothing.
+     - Top bench shared offset.
