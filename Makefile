@@ -60,6 +60,7 @@ crossed-runs: $(CROSSED_LOGS)
 $(CROSSED_OUT)/%.log:
 	@mkdir -p $(dir $@)
 	@echo "== crossed $(subst /, at ,$*)"
+	@echo "commit $$(git log -1 --format=%h -- netlist benches signoff cotter)$$(git status --porcelain -- netlist benches signoff cotter | grep -q . && echo ' with uncommitted changes')" > $@.part
 	signoff sim $(CROSSED_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
-		--samples 0 -j 1 --out $(CROSSED_OUT)/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+		--samples 0 -j 1 --out $(CROSSED_OUT)/$* >> $@.part 2>&1; echo "exit $$?" >> $@.part
 	@mv $@.part $@

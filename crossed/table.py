@@ -4,7 +4,6 @@
 import csv
 import datetime
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -43,7 +42,9 @@ def read_run(log):
     if not log.exists():
         return values, verdicts, "not run"
     for line in log.read_text().splitlines():
-        if match := STATUS.match(line):
+        if line.startswith("commit "):
+            values["_commit"] = line.split(" ", 1)[1]
+        elif match := STATUS.match(line):
             verdicts[match.group(1)] = match.group(2), match.group(3)
         elif line.startswith("exit "):
             exit_code = line.split()[1]
@@ -121,12 +122,15 @@ def main():
     logs = [out / bench / f"{corner['name']}.log" for bench in benches for corner in corners]
     newest = max(log.stat().st_mtime for log in logs if log.exists())
     day = datetime.datetime.fromtimestamp(newest, datetime.timezone.utc).strftime("%Y-%m-%d")
-    commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", "netlist", "benches", "signoff", "cotter"],
-                            capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "netlist", "benches", "signoff", "cotter"],
-                           capture_output=True, text=True, check=True).stdout.strip()
-    stamp = (f"The figures below were simulated on {day} from the schematics, benches and rows "
-             f"of commit {commit}" + (" with uncommitted changes." if dirty else "."))
+    # Group the testbenches by the commit their runs were made from
+    commits = {}
+    for bench in benches:
+        for corner in corners:
+            commit = runs[bench, corner["name"]][0].pop("_commit", "an unrecorded commit")
+            commits.setdefault(commit, set()).add(bench)
+    parts = [f"commit {commit} ({', '.join(sorted(names))})" for commit, names in sorted(commits.items())]
+    stamp = (f"The figures below were simulated until {day} from the schematics, benches and rows "
+             f"of {' and '.join(parts)}.")
 
     # Replace the generated part of the document
     text = document.read_text()

@@ -113,7 +113,7 @@ layout is drawn yet. A figure in bold misses its limit.
 
 .. crossed table start
 
-The figures below were simulated on 2026-12-20 from the schematics, benches and rows of commit 0789629.
+The figures below were simulated until 2026-12-20 from the schematics, benches and rows of commit 0789629 (comparator, loops, noise, startup) and commit 89ba495 (settle).
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -183,13 +183,13 @@ The figures below were simulated on 2026-12-20 from the schematics, benches and 
      - ff_slow_rc
    * - settle
      - at most 8 ns
-     - **11.56 miss**
-     - 7.886
-     - 5.049
-     - 5.72
-     - 5.374
-     - **16.83 miss**
-     - 3.972
+     - **11.55 miss**
+     - 7.875
+     - 5.072
+     - 5.729
+     - 5.376
+     - **9.916 miss**
+     - 3.981
    * - ota_pm
      - at least 60 deg
      - 79.5
@@ -273,58 +273,58 @@ The figures below were simulated on 2026-12-20 from the schematics, benches and 
      - 193.1
    * - clock_order
      - at least 200 ps
-     - 344.3
-     - 357.2
-     - 317.9
-     - 291.8
-     - 330.3
-     - 402.5
-     - 220.6
+     - 348.3
+     - 354.6
+     - 310.9
+     - 286.1
+     - 328.5
+     - 400.2
+     - 218.4
    * - nonoverlap
      - at least 300 ps
-     - 620.1
-     - 729.9
-     - 658.5
+     - 622.1
+     - 731.3
+     - 659.9
      - 612.8
-     - 627
-     - 902.4
-     - 415
+     - 628.4
+     - 903.6
+     - 415.6
    * - steer_lag
      - at least 100 ps
-     - 350.2
-     - 391
-     - 373.8
-     - 323
-     - 360.1
-     - 473.5
-     - 224.2
+     - 201.8
+     - 228.9
+     - 217.6
+     - 184.4
+     - 209.4
+     - 280.3
+     - 116.9
    * - steer_lag_max
      - at most 300 ps
-     - **350.5 miss**
-     - **391.4 miss**
-     - **373.9 miss**
-     - **323.2 miss**
-     - **360.1 miss**
-     - **474 miss**
-     - 224.2
+     - 202
+     - 229.1
+     - 218.5
+     - 184.7
+     - 210.3
+     - 280.9
+     - 117.1
    * - cm_lead
      - at least 100 ps
-     - 162.3
-     - 163.2
-     - 133.5
-     - 139
-     - 136
-     - 219
-     - **78.9 miss**
+     - 213.5
+     - 229.8
+     - 197.6
+     - 195.2
+     - 193.1
+     - 292.5
+     - 121.2
    * - cm_lead_max
      - at most 300 ps
-     - 162.7
-     - 163.7
-     - 133.8
-     - 139.1
-     - 136.1
-     - 219.4
-     - 79
+     - 213.6
+     - 230
+     - 197.8
+     - 195.5
+     - 193.3
+     - 292.7
+     - 121.3
    * - comparator_sign
      - at most 0
      - **1 miss**
@@ -341,10 +341,11 @@ Misses
 ------
 
 Every crossing misses at least one row. The rows that already miss at the
-locked corners (settle, steer_lag_max, cm_lead and comparator_sign, which stand
-in ``signoff/pending``) miss here too, and the headroom rows x_window and
-swing_margin, met at every locked corner, miss at three crossings. No circuit
-was changed for these runs.
+locked corners (settle and comparator_sign, which stand in ``signoff/pending``)
+miss here too, and the headroom rows x_window and swing_margin, met at every
+locked corner, miss at three crossings. The settle testbench was rerun at every
+crossing after the steering and cm drivers were widened and its hold timing was
+mended, and the other testbenches were not.
 
 Headroom of the OTA
    x_window misses at ff_hot_low (21.8 mV), tt_hot_high (46.6 mV) and
@@ -365,29 +366,22 @@ Headroom of the OTA
    alone moves with the bcs resistors is not traced.
 
 Hold settling
-   settle misses at ss_cold_typ (11.6 ns) and ss_fast_rc (16.8 ns) against
-   8 ns, as at ss_cold (12.6 ns) and ss_hot (20.0 ns). This is fault B6, the
-   heavy summing node with the slow transistors' low GBW. The typical
-   passives at ss_cold_typ save only 1 ns, so the transistors, not the wcs
-   capacitors, set the miss. ff_hot_low meets it with 0.11 ns to spare.
+   settle misses at ss_cold_typ (11.6 ns) and ss_fast_rc (9.9 ns) against
+   8 ns, as at ss_cold (12.6 ns) and ss_hot (13.1 ns). This is fault B6. The
+   typical passives at ss_cold_typ save only 1 ns against ss_cold, so the
+   transistors, not the wcs capacitors, set the miss.
 
-Steering lag
-   steer_lag_max misses at six crossings (323 to 474 ps against 300 ps) and is
-   met only at ff_slow_rc (224 ps). This is the open row in
-   ``signoff/pending``: the steering drivers are weak for the 100 um switches.
-
-Clock edges at fast corners
-   cm_lead misses at ff_slow_rc (78.9 ps against 100 ps), as at ff_cold
-   (81 ps). This is fault B8, the vcmx edge only one plain gate ahead of samp.
-   clock_order at ff_slow_rc (220.6 ps) and nonoverlap (415 ps) keep little
-   margin for the same reason.
+Clock edges
+   Before the steering and cm drivers were widened, steer_lag_max missed at
+   six crossings (323 to 474 ps) and cm_lead at ff_slow_rc (78.9 ps). With the
+   wider drivers every clock row is met at every crossing.
 
 Comparator
    comparator_sign misses at every crossing where it was measured (1 to 3
    wrong decisions). The comparator's flip point is off zero by -0.75 mV at
    tt_hot_high, -1.02 mV at sf_nom, +0.34 mV at fs_nom and -2.41 mV at
    ss_fast_rc (``cmp_threshold_uv`` in the log), so the 0.25 to 0.5 mV steps
-   on one side are decided wrongly. This is fault B1, being fixed elsewhere.
+   on one side are decided wrongly. This is fault B1.
    At ss_fast_rc the held difference also jumps by about 4 mV between frames
    (-3.8 mV where +0.5 mV was set), because the holds do not settle there.
 
