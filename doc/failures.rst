@@ -303,3 +303,29 @@ t_step + 6.5 ns and its error stays above 1 mV for 13.1 ns. The search now start
 at t_step + 3 ns. With the booster tails 1.7 times larger (either booster or
 both), the last 1 mV crossing at ss_hot moved by less than 0.1 ns, so the
 boosters do not set the slow part of the hold.
+
+Comparator with three resistor-loaded stages
+--------------------------------------------
+
+A rebuilt preamplifier was tried and not kept: three resistor-loaded stages
+(1 mA and 2 kohm, then two of 320 uA with rppd loads), auto-zero released one
+stage at a time, no equalizer, and the auto-zero opened from rail a about 0.9
+ns earlier. On the comparator testbench it made no wrong decision at tt and
+ff_cold, but 4 at ss_hot, 1 at ss_cold and 3, 2 and 2 on mismatch samples 1 to
+3 (against 2, 2, 4, 0 and 2, 1, 2 before). Without the equalizer the third stage
+saturates in B's hold transient and is still recovering at the strobe, so the
+gain there is only about 27 mV per mV and the latch's offset decides. The
+earlier auto-zero also takes A about 0.3 ns earlier in its hold than B is taken.
+Four things failed on the way and were mended in the trial: opening the input
+switches through the hold transient stored a 35 mV side-to-side charge
+difference, three inverting stages needed crossed latch inputs, releasing all
+stages together split the first switch's charge unequally (-1.2 mV), and the
+1 kohm input switch on 0.6 pF stored A about 0.85 ns late (about 1.2 mV).
+
+The runs also show that the slow corners' misses come mostly from the holds: at
+ss_hot the held outputs still move about 1 mV/ns (B) and 2.4 mV/ns (A) at the
+strobe, so the difference the comparator sees drifts by 2.5 to 4 mV from the
+step that was set. At ff_cold both move 0.09 mV/ns and every decision is right.
+A replay with the equalizer kept from the last auto-zero release until samp
+falls made no wrong decision on one mismatch sample, with about -0.17 mV of
+offset. This is still open.
