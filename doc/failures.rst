@@ -329,3 +329,18 @@ step that was set. At ff_cold both move 0.09 mV/ns and every decision is right.
 A replay with the equalizer kept from the last auto-zero release until samp
 falls made no wrong decision on one mismatch sample, with about -0.17 mV of
 offset. This is still open.
+
+Slow settling from the testbenches' next stage
+----------------------------------------------
+
+At ss_hot the held output's last millivolts decayed with about 3 ns, and the
+OTA's input carried the same decay. Larger booster tails, larger CMFB
+capacitors and wider trim switches did not move it, and a 25% larger OTA tail
+moved it by 1 ns. With the next stage of the holding channel disconnected, the
+hold settled in 3.6 ns. The next stage's reference-side switch was a 10 um
+NMOS, about 1.3 kohm at ss_hot with its source at 1.7 V, so the stage's 1 pF
+kept drawing current from the output for several ns after it was connected. A
+stage-1 network tracks its input far faster than that. The switch is now 60 um,
+and the hand-run copies settle in 6.5 ns at ss_hot and 5.7 ns at ss_cold. The
+next stage's switches also draw no mismatch now, because they are the
+instrument that reads the held output.

@@ -120,7 +120,7 @@ hours.
 | voutp, voutn | out | analog | Held output to the next stage |
 | vcm | out | analog | Common-mode reference for the input driver, 1.7 V |
 | clk | in | vdd | 100 MHz sampling clock |
-| next_a, next_b | out | vdd | Next-stage sampling clocks. The next stage must open its sampling switch on the falling edge of next_a (channel A's held output) and next_b (channel B's), and must connect its capacitors for a channel only once that channel's hold has begun, about 1.2 ns after the other channel's edge falls |
+| next_a, next_b | out | vdd | Next-stage sampling clocks. The next stage must open its sampling switch on the falling edge of next_a (channel A's held output) and next_b (channel B's), and must connect its capacitors for a channel only once that channel's hold has begun, about 1.2 ns after the other channel's edge falls. Its sampling network must follow the output with a time constant of a few hundred ps (the testbenches use 1 pF behind complementary 50 um input switches and a 60 um reference switch), or the hold settles later |
 | clk_cal | out | dvdd | 50 MHz clock for cal_fsm |
 | cmp | out | dvdd | 1 when B's held output is above A's |
 | cmp_en, trim5 to trim0 | in | dvdd | From cal_fsm |
@@ -167,8 +167,10 @@ the channels unequal memory of each other's held output.
 | `benches/` | ngspice testbenches and the scripts that read their results |
 | `cotter/` | Measurement code: held samples, gain, offset, spectrum |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | The design review table, the design failures and plots |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
+| `layout/` | The klayout.db script that draws sha_core, and its plot |
+| `crossed/` | The crossed-corner configuration and the script that tabulates its runs |
+| `doc/` | The design review table, the design failures, the crossed corners, the offset trim proposal and plots |
 
 ## Testbenches
 
