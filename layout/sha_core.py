@@ -44,23 +44,24 @@ for bank in "12":
             SIZES[f"xcmfb.xn{role}{bank}{side}"] = CMFB_N
             SIZES[f"xcmfb.xp{role}{bank}{side}"] = CMFB_P
 
-# Placement, bottom row first. A row is (left, middle, right): the right list
-# is drawn as the mirror image of the left one about x = 0, and ":k" takes
-# part k of a device split into equal parts.
+# Placement, bottom row first, with the OTA's input pair next to the switches
+# to keep xp and xn short. A row is (left, middle, right): the right list is
+# drawn as the mirror image of the left one about x = 0, and ":k" takes part
+# k of a device split into equal parts.
 ROWS = [
-    (["xota.xtail:1"],
-     ["xota.xinp:1", "xota.xinn:1", "xota.xinn:2", "xota.xinp:2"],
-     ["xota.xtail:2"]),
-    ([], ["xota.xcasnp:1", "xota.xcasnn:1", "xota.xcasnn:2", "xota.xcasnp:2"], []),
-    (["xota.xloadp"],
-     ["xota.xcaspp:1", "xota.xcaspn:1", "xota.xcaspn:2", "xota.xcaspp:2"],
-     ["xota.xloadn"]),
-    (["xbn.xsrcp", "xbn.xfolp", "xbn.xtailp", "xbn.xinsp", "xbn.xinrp", "xbn.xmdp", "xbn.xmop"],
-     ["xbn.xrefsrc", "xbn.xreffol"],
-     ["xbn.xsrcn", "xbn.xfoln", "xbn.xtailn", "xbn.xinsn", "xbn.xinrn", "xbn.xmdn", "xbn.xmon"]),
     (["xbp.xsnkp", "xbp.xfolp", "xbp.xtailp", "xbp.xinsp", "xbp.xinrp", "xbp.xmdp", "xbp.xmop"],
      ["xbp.xrefsnk", "xbp.xreffol"],
      ["xbp.xsnkn", "xbp.xfoln", "xbp.xtailn", "xbp.xinsn", "xbp.xinrn", "xbp.xmdn", "xbp.xmon"]),
+    (["xbn.xsrcp", "xbn.xfolp", "xbn.xtailp", "xbn.xinsp", "xbn.xinrp", "xbn.xmdp", "xbn.xmop"],
+     ["xbn.xrefsrc", "xbn.xreffol"],
+     ["xbn.xsrcn", "xbn.xfoln", "xbn.xtailn", "xbn.xinsn", "xbn.xinrn", "xbn.xmdn", "xbn.xmon"]),
+    (["xota.xloadp"],
+     ["xota.xcaspp:1", "xota.xcaspn:1", "xota.xcaspn:2", "xota.xcaspp:2"],
+     ["xota.xloadn"]),
+    ([], ["xota.xcasnp:1", "xota.xcasnn:1", "xota.xcasnn:2", "xota.xcasnp:2"], []),
+    (["xota.xtail:1"],
+     ["xota.xinp:1", "xota.xinn:1", "xota.xinn:2", "xota.xinp:2"],
+     ["xota.xtail:2"]),
     ([f"xcmfb.x{k}{role}1{side}" for side in "pn" for role in ("rt", "rb", "ct", "cb") for k in "np"],
      [],
      [f"xcmfb.x{k}{role}2{side}" for side in "pn" for role in ("rt", "rb", "ct", "cb") for k in "np"]),
@@ -152,6 +153,8 @@ flatten(subcircuits, "sha_core", "", {port: port for port in PORTS}, DEVICES)
 
 # Check the size table against the netlist
 for name, (model, nets, values) in DEVICES.items():
+    if name not in SIZES:
+        raise SystemExit(f"{name} is in the netlist but not in the size table")
     size = SIZES[name]
     drawn = (microns(values["w"]), microns(values["l"]))
     if abs(size[0] - drawn[0]) > 1e-6 or abs(size[1] - drawn[1]) > 1e-6:
@@ -206,7 +209,6 @@ def via(name, x, y):
     box(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     box(lower, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     box(upper, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-
 
 
 # Load each PCell variant once
@@ -294,7 +296,7 @@ def transistor(stubs, name, parts, origin, y0, mirror):
 
 
 def part_of(entry):
-    name, _, part = entry.partition(":")
+    name = entry.split(":")[0]
     parts = sum(1 for row in ROWS for side in row for other in side if other.split(":")[0] == name)
     return name, parts
 
