@@ -196,12 +196,12 @@ def ordered(nets):
 
 layout = pya.Layout()
 layout.dbu = 0.001
-top = layout.create_cell("sha_core")
+top = target = layout.create_cell("sha_core")
 index = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
 
 def box(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    target.shapes(index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
 def via(name, x, y):
@@ -256,8 +256,8 @@ def transistor(stubs, name, parts, origin, y0, mirror):
     def shape(layer, x0, ya, x1, yb):
         box(layer, at(x0), y0 + ya, at(x1), y0 + yb)
 
-    top.insert(pya.DCellInstArray(cell.cell_index(),
-                                  pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, origin, y0)))
+    target.insert(pya.DCellInstArray(cell.cell_index(),
+                                     pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, origin, y0)))
 
     # Source and drain straps
     strap = 0.3 if height < 2.5 else 0.8
@@ -301,45 +301,38 @@ def part_of(entry):
     return name, parts
 
 
-# Place the transistor rows, each with its channel of tracks above it
+# Draw each row in a cell of its own, the active areas from y = 0
 print("placing transistor rows")
-channels = []
-y0 = 0.0
-for left, middle, right in ROWS:
+rows = []
+for number, (left, middle, right) in enumerate(ROWS):
     if [SIZES[name.split(":")[0]] for name in left] != [SIZES[name.split(":")[0]] for name in right]:
         raise SystemExit(f"mirrored lists differ in size: {left} {right}")
+    target = layout.create_cell(f"row{number}")
     widths = {entry: transistor_cell(*part_of(entry))[3] for entry in left + middle + right}
     middle_width = sum(widths[entry] + GAP for entry in middle) - GAP if middle else -GAP
     stubs = []
     heights = []
     x = -middle_width / 2
     for entry in middle:
-        heights.append(transistor(stubs, *part_of(entry), x, y0, False))
+        heights.append(transistor(stubs, *part_of(entry), x, 0.0, False))
         x += widths[entry] + GAP
     x = -middle_width / 2 - GAP
     for entry, mirrored in zip(left, right):
         origin = x - widths[entry]
-        heights.append(transistor(stubs, *part_of(entry), origin, y0, False))
-        heights.append(transistor(stubs, *part_of(mirrored), -origin, y0, True))
+        heights.append(transistor(stubs, *part_of(entry), origin, 0.0, False))
+        heights.append(transistor(stubs, *part_of(mirrored), -origin, 0.0, True))
         x = origin - GAP
-    box("ThickGateOx", x + GAP - 3.0, y0 - 2.5, -x - GAP + 3.0, y0 + max(heights) + 1.0)
-    base = y0 + max(heights) + 1.5
-    nets = {stub.net for stub in stubs}
-    if len(channels) == len(ROWS) - 1:
-        nets |= {net for name, (model, pins, values) in DEVICES.items() if model == "cap_cmim" for net in pins}
-        nets.add("vss")
-    nets = ordered(nets)
-    tracks = {net: base + k * TRACK for k, net in enumerate(nets)}
-    channels.append((stubs, tracks))
-    y0 = base + len(nets) * TRACK + ROW_SPACE + 2.0
+    box("ThickGateOx", x + GAP - 3.0, -2.5, -x - GAP + 3.0, max(heights) + 1.0)
+    rows.append((target, stubs, max(heights)))
 
-# Capacitor array and the CMFB capacitors above the last channel
+# Draw the capacitor array and the CMFB capacitors in a cell of their own
 print("placing capacitors")
+target = capacitors = layout.create_cell("capacitors")
 unit = SIZES["xcap"][0] + 1.2
 pitch = unit + ARRAY_GAP
 array_left = -(4 * unit + 3 * ARRAY_GAP) / 2
-array_bottom = y0
-cap_stubs = channels[-1][0]
+array_bottom = 0.0
+cap_stubs = []
 plates = {}
 for row, names in enumerate(ARRAY):
     for column, name in enumerate(names):
@@ -347,7 +340,7 @@ for row, names in enumerate(ARRAY):
         y = array_bottom + row * pitch
         width, length = SIZES["xcap"]
         cell = pcell("cmim", {"w": f"{width}u", "l": f"{length}u"})
-        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x + 0.6, y + 0.6)))
+        target.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x + 0.6, y + 0.6)))
         plates[row, column] = (x, y, x + unit, y + unit)
 
 
@@ -416,7 +409,7 @@ for left_name, right_name in zip(*CMFB_CAPS):
         x1 = sign * x_right_edge
         left_edge = min(x0, x1)
         cell = pcell("cmim", {"w": f"{width}u", "l": f"{length}u"})
-        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(left_edge + 0.6, array_bottom + 0.6)))
+        target.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(left_edge + 0.6, array_bottom + 0.6)))
         middle = array_bottom + small / 2
         top_plate_island(top_net, x1 - sign * 2.0, x1 + sign * 1.5, middle, cap_stubs)
         bottom_plate_via(bottom_net, x1 - sign * 1.5, middle, cap_stubs)
@@ -424,17 +417,57 @@ for left_name, right_name in zip(*CMFB_CAPS):
 # Give every net that reaches more than one channel a Metal4 trunk in the
 # spine at x = 0, in pairs about it so that A and B see equal lengths
 print("routing")
+target = top
 reach = {}
-for number, (stubs, tracks) in enumerate(channels):
-    for net in tracks:
+for number, (cell, stubs, height) in enumerate(rows):
+    for net in {stub.net for stub in stubs + (cap_stubs if cell is rows[-1][0] else [])}:
         reach.setdefault(net, []).append(number)
 shared = ordered({net for net, numbers in reach.items() if len(numbers) > 1})
 trunks = {net: (k - (len(shared) - 1) / 2) * TRACK for k, net in enumerate(shared)}
 spine = max(abs(x) for x in trunks.values()) + TRACK
-for stubs, tracks in channels:
+for stub in cap_stubs:
+    if abs(stub.x) < spine:
+        raise SystemExit(f"a capacitor stub of {stub.net} falls in the spine")
+
+
+# Give the two nets of a pair one track where their wires do not overlap,
+# else neighbouring tracks, with another net between differential ones
+def slots_for(stubs):
+    xs = {}
     for stub in stubs:
-        if stub.layer == "Metal4" and abs(stub.x) < spine:
-            raise SystemExit(f"a capacitor stub of {stub.net} falls in the spine")
+        xs.setdefault(stub.net, []).append(stub.x)
+    for net in xs:
+        if net in trunks:
+            xs[net].append(trunks[net])
+    plain = [net for net in ordered(set(xs)) if net not in partner or partner[net] not in xs]
+    slots = []
+    for net in sorted(net for net in xs if net in first and partner[net] in xs):
+        other = partner[net]
+        if max(xs[net]) + 1.0 < min(xs[other]) or max(xs[other]) + 1.0 < min(xs[net]):
+            slots.append([net, other])
+        elif (net, other) in DIFFERENTIAL and plain:
+            slots += [[net], [plain.pop(0)], [other]]
+        else:
+            slots += [[net], [other]]
+    return slots + [[net] for net in plain]
+
+
+# Stack the rows with their channels, then the capacitors
+channels = []
+y = 0.0
+for cell, stubs, height in rows:
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, y)))
+    stubs = [Stub(stub.x, stub.y + y, stub.net, stub.layer) for stub in stubs]
+    if cell is rows[-1][0]:
+        stubs += cap_stubs
+    base = y + height + 1.5
+    slots = slots_for(stubs)
+    tracks = {net: base + k * TRACK for k, slot in enumerate(slots) for net in slot}
+    channels.append((stubs, tracks))
+    y = base + len(slots) * TRACK + ROW_SPACE + 2.0
+top.insert(pya.DCellInstArray(capacitors.cell_index(), pya.DTrans(0, y)))
+for stub in cap_stubs:
+    stub.y += y
 
 # Draw stubs, tracks and trunks
 for stubs, tracks in channels:
