@@ -345,7 +345,10 @@ for row, names in enumerate(ARRAY):
 
 
 # Connect a capacitor's top plate through TopMetal1 to a Metal5 island at
-# (x, y) beside it, and both plates down to Metal4 stubs.
+# (x, y) beside it, and both plates down to Metal4 stubs. The TopMetal1 arm
+# starts 2 um inside the plate because the PCell's TopMetal1 stops 0.3 um
+# short of the MIM edge on these sizes, and an arm from the edge left a
+# notch (TM1.b, MIM.e).
 def top_plate_island(net, plate_edge, x, y, stubs):
     box("TopMetal1", plate_edge, y - 1.0, x + (1.0 if x > plate_edge else -1.0), y + 1.0)
     box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
