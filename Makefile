@@ -33,11 +33,21 @@ test: setup all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# The configurations run side by side and share the cores, and each log is
+# printed when its run ends
 signoff: $(LAYOUT)
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config, log in build/$$name.signoff.log"; \
+		signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; for entry in $$pids; do \
+		pid=$${entry%%:*}; name=$${entry#*:}; \
+		wait $$pid || status=1; \
+		echo "== signoff run $$name ended"; cat build/$$name.signoff.log; \
+	done; \
+	exit $$status
 
 # Draw the core
 layout: $(LAYOUT)
