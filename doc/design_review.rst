@@ -179,12 +179,14 @@ calibration, which is kept only as a fallback and is not built.
      - OTA tail raised from 1.5 to 2.3 mA with the pair, cascodes and loads
        scaled alike. The testbenches' next stage got a complementary input
        switch, because its NMOS alone reached 3.7 kohm at +FS at ss_hot. The
-       summing-node switches are not narrowed yet. The settle testbench timed
-       the wrong hold at ss_hot and now reads 5.5 ns at tt, 13.1 ns at ss_hot,
-       12.6 ns at ss_cold and 3.3 ns at ff_cold. The slow tail at the slow
-       corners is not set by the boosters, the CMFB or the trim switches. Still
-       open.
-     - Row ``settle`` at every corner.
+       summing-node switches are not narrowed. The settle testbench timed the
+       wrong hold at ss_hot, and the slow tail at the slow corners came from the
+       testbenches' next stage, whose 10 um reference switch kept drawing
+       current for several ns. With a 60 um switch behind the stage's own edge
+       buffer the settle testbench reads 3.5 ns at tt, 6.0 ns at ss_hot, 5.2 ns
+       at ss_cold and 2.6 ns at ff_cold (``signoff sim``, schematic).
+     - Row ``settle`` at every corner, on the schematic and on the extracted
+       core.
    * - B7
      - The NMOS cascode's swing margin was about 90 mV by construction.
      - medium

@@ -76,11 +76,28 @@ faults are not built yet, so their rows are open too.
 
 ![Spectrum at tt](doc/spectrum_tt.png)
 
+## Layout
+
+`layout/sha_core.py` draws sha_core with the kit's PCells: the OTA's input pair
+and cascodes split ABBA, the four 1 pF sampling capacitors in a 2 by 2 array
+with A's and B's on the two diagonals and a ring of 12 dummies, and channel B's
+switches as the mirror image of channel A's. `signoff/cotter_core.toml` checks
+it on its own. In the run of 2026-12-20 (`signoff run`, this machine) KLayout's
+DRC deck found no error, netgen matched it to the schematic, and the extracted
+core (capacitance only) settles in 3.74, 5.67, 5.21 and 3.00 ns at tt, ss_hot,
+ss_cold and ff_cold. The core is 218 by 336 um (73,286 um2), with 2.5 pF of
+extracted wiring. The other testbenches still simulate the schematic core with
+its estimated wire loads, which are smaller than the extracted ones (gp and gn
+85 and 102 fF against 20 fF, outp and outn 181 and 200 fF against 40 fF).
+
+![sha_core layout](doc/sha_core_layout.png)
+
 ## Getting started
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code
-models and d_cosim, Icarus Verilog 13, GNU make, Python 3.11 and the sign-off
-command `signoff`. The project does not contain or test `signoff`. It is the
+models and d_cosim, Icarus Verilog 13, KLayout (the core's layout script and
+DRC), Magic and netgen (LVS and extraction, run by the sign-off), GNU make,
+Python 3.11 and the sign-off command `signoff`. The project does not contain or test `signoff`. It is the
 project's sign-off, and its last line is its verdict: only `SIGNOFF PASS` is
 signed off, while `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
