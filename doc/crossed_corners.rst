@@ -340,9 +340,9 @@ The figures below were simulated until 2026-12-20 from the schematics, benches a
 Misses
 ------
 
-Every crossing misses at least one row. The rows that already miss at the
-locked corners (comparator_sign, which stands in ``signoff/pending``) misses
-here too, and the headroom rows x_window and swing_margin, met at every
+Every crossing misses at least one row. comparator_sign, which already misses
+at the locked corners and stands in ``signoff/pending``, misses here too, and
+the headroom rows x_window and swing_margin, met at every
 locked corner, miss at three crossings. The settle testbench was rerun at every
 crossing after the steering and cm drivers were widened, its hold timing was
 mended and the next stage got a faster reference switch. The other testbenches
