@@ -344,3 +344,21 @@ stage-1 network tracks its input far faster than that. The switch is now 60 um,
 and the hand-run copies settle in 6.5 ns at ss_hot and 5.7 ns at ss_cold. The
 next stage's switches also draw no mismatch now, because they are the
 instrument that reads the held output.
+
+Comparator with the equalizer back on three stages
+--------------------------------------------------
+
+The three-stage preamplifier above was tried again with an equalizer across all
+three stage outputs, closed from the last auto-zero release until samp falls,
+and with the last release moved to about 0.5 ns before next_a so that A and B
+are taken at the same point of their holds. It made 3 wrong decisions of 8 at
+tt and at ff_cold and 3, 2, 2 and 3 on the four mismatch samples, so it was not
+kept either. Every miss was a positive step of 0.4 to 0.75 mV decided below,
+a systematic offset of about +0.2 to +0.85 mV. These runs still had the next
+stage's slow reference switch, and the held outputs moved by 7 to 8.5 mV/ns at
+both compare points at tt, which through a gain of about 35 the latch sees as
+about 260 mV/ns. At ff_cold, where they moved about 2 mV/ns, the offset was
++0.85 mV all the same, so the later release also adds a static offset. The
+comparator testbench's probe now finds its frame in either divider parity on
+that branch, which the crossing ff_hot_low needs. This is still open, and the
+comparator on the main line is the two-stage one with the equalizer.
