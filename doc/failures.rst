@@ -359,6 +359,7 @@ stage's slow reference switch, and the held outputs moved by 7 to 8.5 mV/ns at
 both compare points at tt, which through a gain of about 35 the latch sees as
 about 260 mV/ns. At ff_cold, where they moved about 2 mV/ns, the offset was
 +0.85 mV all the same, so the later release also adds a static offset. The
-comparator testbench's probe now finds its frame in either divider parity on
-that branch, which the crossing ff_hot_low needs. This is still open, and the
-comparator on the main line is the two-stage one with the equalizer.
+trial also made the comparator testbench's probe find its frame in either
+divider parity, which the crossing ff_hot_low needs, but the testbench kept here
+does not have that change yet. The comparator kept is the two-stage one with
+the equalizer. This is still open.
