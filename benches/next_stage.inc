@@ -15,29 +15,20 @@ xdly_b next_b next_b_dl vdd 0 stage_delay
 xcon_b next_a next_a_dl con_b con_b_n vdd 0 stage_connect
 xcon_a next_b next_b_dl con_a con_a_n vdd 0 stage_connect
 
-* Sampling edges, buffered as the stage's own clock driver would be
-xedge_a next_a edge_a vdd 0 stage_buffer
-xedge_b next_b edge_b vdd 0 stage_buffer
-
 * Capacitors of channel A, then B
-xsap voutp nsa_ip nsa_tp edge_a next_b con_a con_a_n ref vdd 0 stage_side
-xsan voutn nsa_in nsa_tn edge_a next_b con_a con_a_n ref vdd 0 stage_side
-xsbp voutp nsb_ip nsb_tp edge_b next_a con_b con_b_n ref vdd 0 stage_side
-xsbn voutn nsb_in nsb_tn edge_b next_a con_b con_b_n ref vdd 0 stage_side
+xsap voutp nsa_ip nsa_tp next_a next_b con_a con_a_n ref vdd 0 stage_side
+xsan voutn nsa_in nsa_tn next_a next_b con_a con_a_n ref vdd 0 stage_side
+xsbp voutp nsb_ip nsb_tp next_b next_a con_b con_b_n ref vdd 0 stage_side
+xsbn voutn nsb_in nsb_tn next_b next_a con_b con_b_n ref vdd 0 stage_side
 vref ref 0 1.7
 
 .subckt stage_side out plate_in plate_ref own reset connect connect_n ref vdd vss
 xc plate_in plate_ref cap_cmim w=25.8u l=25.8u
-* The stage is the instrument that reads the held output, so its sampling
-* switches draw no mismatch. Their own offset would otherwise read as the
-* channels' offset difference.
-* A 10 um reference switch was 1.3 kohm at ss_hot. The output then kept charging
-* the stage for several ns, which read as slow settling.
-xsref plate_ref own ref vss sg13_hv_nmos w=60u l=0.6u mm_ok=0
+xsref plate_ref own ref vss sg13_hv_nmos w=10u l=0.6u
 * Complementary input switch, as the stage's own would be. An NMOS alone
 * reached 3.7 kohm at +FS and ss_hot and slowed the hold's settling.
-xsin out connect plate_in vss sg13_hv_nmos w=50u l=0.6u mm_ok=0
-xsinp out connect_n plate_in vdd sg13_hv_pmos w=50u l=0.5u mm_ok=0
+xsin out connect plate_in vss sg13_hv_nmos w=50u l=0.6u
+xsinp out connect_n plate_in vdd sg13_hv_pmos w=50u l=0.5u
 xrin plate_in reset ref vss sg13_hv_nmos w=10u l=0.6u
 xrref plate_ref reset ref vss sg13_hv_nmos w=10u l=0.6u
 .ends stage_side
@@ -63,14 +54,6 @@ xp3 d3 d2 vdd vdd sg13_hv_pmos w=2u l=1.2u
 xn4 out d3 vss vss sg13_hv_nmos w=1u l=1.2u
 xp4 out d3 vdd vdd sg13_hv_pmos w=2u l=1.2u
 .ends stage_delay
-
-* Two inverters, a small gate on the edge pin and a strong drive for the switches
-.subckt stage_buffer a y vdd vss
-xn1 m a vss vss sg13_hv_nmos w=2u l=0.6u
-xp1 m a vdd vdd sg13_hv_pmos w=4u l=0.5u
-xn2 y m vss vss sg13_hv_nmos w=12u l=0.6u
-xp2 y m vdd vdd sg13_hv_pmos w=24u l=0.5u
-.ends stage_buffer
 
 .subckt stage_inv a y vdd vss
 xn y a vss vss sg13_hv_nmos w=4u l=0.6u
