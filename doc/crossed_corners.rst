@@ -113,7 +113,7 @@ layout is drawn yet. A figure in bold misses its limit.
 
 .. crossed table start
 
-The figures below were simulated until 2026-12-20 from the schematics, benches and rows of commit 0789629 (comparator, loops, noise, startup) and commit 9abc16f (settle).
+The figures below were simulated until 2026-12-20 from the schematics, benches and rows of commit 0789629 (comparator, loops, noise, startup) and commit 89ba495 (settle).
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -183,13 +183,13 @@ The figures below were simulated until 2026-12-20 from the schematics, benches a
      - ff_slow_rc
    * - settle
      - at most 8 ns
-     - 4.475
-     - 3.941
-     - 3.297
-     - 3.382
-     - 3.447
-     - **8.59 miss**
-     - 3.085
+     - **11.55 miss**
+     - 7.875
+     - 5.072
+     - 5.729
+     - 5.376
+     - **9.916 miss**
+     - 3.981
    * - ota_pm
      - at least 60 deg
      - 79.5
@@ -273,56 +273,56 @@ The figures below were simulated until 2026-12-20 from the schematics, benches a
      - 193.1
    * - clock_order
      - at least 200 ps
-     - 347.2
-     - 353.7
-     - 309.3
-     - 284.9
-     - 337.1
-     - 400
-     - 237.3
+     - 348.3
+     - 354.6
+     - 310.9
+     - 286.1
+     - 328.5
+     - 400.2
+     - 218.4
    * - nonoverlap
      - at least 300 ps
-     - 616.8
-     - 727.6
-     - 656.1
-     - 609.7
-     - 624.6
-     - 898.1
-     - 415.8
+     - 622.1
+     - 731.3
+     - 659.9
+     - 612.8
+     - 628.4
+     - 903.6
+     - 415.6
    * - steer_lag
      - at least 100 ps
-     - 201.7
-     - 228.8
+     - 201.8
+     - 228.9
      - 217.6
-     - 184.5
-     - 209.6
-     - 280.1
-     - 117.1
+     - 184.4
+     - 209.4
+     - 280.3
+     - 116.9
    * - steer_lag_max
      - at most 300 ps
-     - 202.2
+     - 202
      - 229.1
-     - 218.3
+     - 218.5
      - 184.7
-     - 210
+     - 210.3
      - 280.9
-     - 117.2
+     - 117.1
    * - cm_lead
      - at least 100 ps
-     - 213.3
+     - 213.5
      - 229.8
      - 197.6
-     - 195.3
-     - 193
-     - 292.3
-     - 121.1
+     - 195.2
+     - 193.1
+     - 292.5
+     - 121.2
    * - cm_lead_max
      - at most 300 ps
      - 213.6
-     - 230.1
+     - 230
      - 197.8
-     - 195.4
-     - 193.4
+     - 195.5
+     - 193.3
      - 292.7
      - 121.3
    * - comparator_sign
@@ -340,13 +340,12 @@ The figures below were simulated until 2026-12-20 from the schematics, benches a
 Misses
 ------
 
-Every crossing misses at least one row. comparator_sign, which already misses
-at the locked corners and stands in ``signoff/pending``, misses here too, and
-the headroom rows x_window and swing_margin, met at every
+Every crossing misses at least one row. settle and comparator_sign, which
+already miss at the locked corners and stand in ``signoff/pending``, miss here
+too, and the headroom rows x_window and swing_margin, met at every
 locked corner, miss at three crossings. The settle testbench was rerun at every
-crossing after the steering and cm drivers were widened, its hold timing was
-mended and the next stage got a faster reference switch. The other testbenches
-were not rerun.
+crossing after the steering and cm drivers were widened and its hold timing was
+mended. The other testbenches were not rerun.
 
 Headroom of the OTA
    x_window misses at ff_hot_low (21.8 mV), tt_hot_high (46.6 mV) and
@@ -367,12 +366,10 @@ Headroom of the OTA
    alone moves with the bcs resistors is not traced.
 
 Hold settling
-   With the testbenches' next stage mended, settle is met at every crossing but
-   ss_fast_rc (8.6 ns against 8 ns, 6.0 ns at ss_hot). There vcm sits at
-   1.52 V (see the headroom above), so the output common mode is low and the
-   NMOS cascodes have the least margin. Before the next stage was mended, settle
-   missed at ss_cold_typ (11.6 ns) and ss_fast_rc (16.8 ns, 9.9 ns once the
-   testbench timed the right hold).
+   settle misses at ss_cold_typ (11.6 ns) and ss_fast_rc (9.9 ns) against
+   8 ns, as at ss_cold (12.6 ns) and ss_hot (13.1 ns). This is fault B6, whose
+   slow tail comes from the testbenches' next stage. The typical passives at
+   ss_cold_typ save only 1 ns against ss_cold.
 
 Clock edges
    Before the steering and cm drivers were widened, steer_lag_max missed at

@@ -180,11 +180,12 @@ calibration, which is kept only as a fallback and is not built.
        scaled alike. The testbenches' next stage got a complementary input
        switch, because its NMOS alone reached 3.7 kohm at +FS at ss_hot. The
        summing-node switches are not narrowed. The settle testbench timed the
-       wrong hold at ss_hot, and the slow tail at the slow corners came from the
-       testbenches' next stage, whose 10 um reference switch kept drawing
-       current for several ns. With a 60 um switch behind the stage's own edge
-       buffer the settle testbench reads 3.5 ns at tt, 6.0 ns at ss_hot, 5.2 ns
-       at ss_cold and 2.6 ns at ff_cold (``signoff sim``, schematic).
+       wrong hold at ss_hot and now reads 5.5 ns at tt, 13.1 ns at ss_hot,
+       12.6 ns at ss_cold and 3.3 ns at ff_cold. The slow tail at the slow
+       corners comes from the testbenches' next stage, whose 10 um reference
+       switch keeps drawing current for several ns. A wider switch mended the
+       settling but delayed the stage's sampling edge, so it was taken back.
+       Still open.
      - Row ``settle`` at every corner, on the schematic and on the extracted
        core.
    * - B7
@@ -210,8 +211,11 @@ calibration, which is kept only as a fallback and is not built.
        next-stage edge fell in the next input phase, and a held value carries a
        small share of the input at that edge. With clean samples only, the CI
        run's 20 samples give a mean of +1.1 ps and 1.02 ps one sigma, near the
-       memory testbench's 0.41 ps at tt. The steering bodies are still on g.
-     - Row ``skew`` of the sampling bench. Pending.
+       memory testbench's 0.41 ps at tt. With the wider steering drivers the
+       sampling bench reads 0.97 ps one sigma and a mean of +0.82 ps
+       (``signoff sim``, 20 samples). The steering bodies are still on g, and
+       the extracted core is not in this bench yet.
+     - Row ``skew`` of the sampling bench.
    * - B10
      - The bootstrap's boost PMOS fights its discharge path at turn-off, and
        its recharge may not finish at ss_cold.

@@ -337,13 +337,19 @@ At ss_hot the held output's last millivolts decayed with about 3 ns, and the
 OTA's input carried the same decay. Larger booster tails, larger CMFB
 capacitors and wider trim switches did not move it, and a 25% larger OTA tail
 moved it by 1 ns. With the next stage of the holding channel disconnected, the
-hold settled in 3.6 ns. The next stage's reference-side switch was a 10 um
-NMOS, about 1.3 kohm at ss_hot with its source at 1.7 V, so the stage's 1 pF
-kept drawing current from the output for several ns after it was connected. A
-stage-1 network tracks its input far faster than that. The switch is now 60 um,
-and the hand-run copies settle in 6.5 ns at ss_hot and 5.7 ns at ss_cold. The
-next stage's switches also draw no mismatch now, because they are the
-instrument that reads the held output.
+hold settled in 3.6 ns. The next stage's reference-side switch is a 10 um NMOS,
+about 1.3 kohm at ss_hot with its source at 1.7 V, so the stage's 1 pF keeps
+drawing current from the output for several ns after it is connected. A 60 um
+switch driven straight from next_b settled the hold in 6.0 ns at ss_hot and
+5.2 ns at ss_cold, but its gate load on next_b delayed that edge so far that
+clock_order fell to 71 ps at tt and 5 ps at ff_cold. Behind a buffer of its own
+the switch opened about 0.2 ns after next_b, near the summing switch's
+opening, so the stage sampled the end of the hold. In a CI rehearsal run that
+gave 1.03% of gain mismatch after trim and 46 dB of SFDR at tt, and the top runs
+at ss_hot and ss_cold ended at code 18. The next stage is back at its 10 um
+switch. A faster reference side that keeps the same gate load on next_a and
+next_b, such as a reference below vcm for the NMOS or a complementary switch
+whose PMOS opens no later, is the next step. This is still open.
 
 Comparator with the equalizer back on three stages
 --------------------------------------------------

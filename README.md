@@ -25,12 +25,20 @@ decisions for each bit.
 
 ## Results
 
-All figures are from schematic simulations (no layout is drawn yet), made by the
-sign-off command on this machine in the CI run of 2026-12-20 on a clean clone,
-except where a row names a `signoff sim` run. The four corners are tt (3.3 V,
-27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C).
-Mismatch rows run at tt on fixed seeds. Rows marked open stand in
-`signoff/pending` with their reason.
+The figures are from the schematic, except the row that names the extracted
+core, and come from runs of the sign-off command on this machine:
+
+- The top, memory, comparator, loops and startup benches are from the CI run of
+  2026-12-20 on a clean clone of an earlier commit. The steering and cm drivers
+  of clock_gen were widened after it, and these benches were not run again with
+  them, except where a row names a `signoff sim` run.
+- The settle and sampling benches and the extracted core are from `signoff sim`
+  runs of the netlists as committed now. The noise figures are from a
+  `signoff sim` run after the CI run's noise fix.
+
+The four corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V,
+-40 C) and ff_cold (3.6 V, -40 C). Mismatch rows run at tt on fixed seeds. Rows
+marked open stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Samples | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -45,7 +53,8 @@ Mismatch rows run at tt on fixed seeds. Rows marked open stand in
 | power | at most 20 mW | 18.57 | | | | | top | met |
 | trim_step (own) | 0.4 to 1.2% | 0.638 | 0.756 | 0.807 | 0.789 | | top | met |
 | tone_half_mismatch (own) | at most -63 dBc | | | | | -60.1, -48.3, -51.0, -79.9 | top | open |
-| settle | at most 8 ns | 5.54 | 19.98 | 12.58 | 3.28 | | settle | open |
+| settle | at most 8 ns | 5.54 | 13.08 | 12.57 | 3.30 | | settle, signoff sim | open |
+| settle, extracted core | at most 8 ns | 5.54 | 12.61 | 11.86 | 3.32 | | settle of cotter_core, signoff sim | open |
 | ota_pm | at least 60 deg | 82.8 | 78.9 | 79.9 | 85.1 | | loops | met |
 | boost_n_pm | at least 45 deg | 59.1 | 61.0 | 59.9 | 58.1 | | loops | met |
 | boost_p_pm | at least 45 deg | 80.0 | 80.7 | 79.9 | 79.8 | | loops | met |
@@ -55,14 +64,14 @@ Mismatch rows run at tt on fixed seeds. Rows marked open stand in
 | snr_estimate (an estimate from .noise) | at least 62 dB | 66.6 | 65.7 | 67.8 | 67.7 | | noise, signoff sim | met |
 | x_window (own) | at least 100 mV | 160 | 123 | 292 | 173 | | loops | met |
 | swing_margin (own) | at least 150 mV | 216 | 169 | 229 | 204 | | loops | met |
-| clock_order (own) | at least 200 ps | 315 | 415 | 347 | 220 | | settle, signoff sim | met |
-| nonoverlap (own) | at least 300 ps | 618 | 898 | 630 | 414 | | settle | met |
-| steer_lag (own) | at least 100 ps | 341 | 480 | 352 | 226 | | settle | met |
-| steer_lag_max (own) | at most 300 ps | 341 | 481 | 353 | 226 | | settle | open |
-| cm_lead (own) | at least 100 ps | 138 | 213 | 160 | 81 | | settle | open |
-| cm_lead_max (own) | at most 300 ps | 138 | 214 | 161 | 82 | | settle | met |
-| offset_difference (own) | at most 0.1 mV, one sigma | | | | | 2.39 over 20 | sampling | open |
-| skew (own) | at most 1 ps, one sigma | | | | | 1.05 over 20, mean -6.2 | sampling | open |
+| clock_order (own) | at least 200 ps | 311 | 415 | 351 | 218 | | settle, signoff sim | met |
+| nonoverlap (own) | at least 300 ps | 618 | 900 | 631 | 415 | | settle, signoff sim | met |
+| steer_lag (own) | at least 100 ps | 197 | 287 | 204 | 118 | | settle, signoff sim | met |
+| steer_lag_max (own) | at most 300 ps | 197 | 288 | 205 | 118 | | settle, signoff sim | met |
+| cm_lead (own) | at least 100 ps | 194 | 288 | 212 | 124 | | settle, signoff sim | met |
+| cm_lead_max (own) | at most 300 ps | 194 | 288 | 212 | 124 | | settle, signoff sim | met |
+| offset_difference (own) | at most 0.1 mV, one sigma | | | | | 2.22 over 20 | sampling, signoff sim | open |
+| skew (own) | at most 1 ps, one sigma | | | | | 0.97 over 20, mean +0.82 | sampling, signoff sim | met |
 | memory_a (own) | -0.02 to 0.02% | 0.192 | 1.092 | 1.561 | -0.038 | | memory | open |
 | memory_b (own) | -0.02 to 0.02% | 0.151 | 0.438 | 0.873 | -0.391 | | memory | open |
 | gain_step_hf (own) | -0.05 to 0.05% | 0.063 | 2.310 | 1.598 | 0.685 | | memory | open |
@@ -82,10 +91,12 @@ faults are not built yet, so their rows are open too.
 and cascodes split ABBA, the four 1 pF sampling capacitors in a 2 by 2 array
 with A's and B's on the two diagonals and a ring of 12 dummies, and channel B's
 switches as the mirror image of channel A's. `signoff/cotter_core.toml` checks
-it on its own. In the run of 2026-12-20 (`signoff run`, this machine) KLayout's
-DRC deck found no error, netgen matched it to the schematic, and the extracted
-core (capacitance only) settles in 3.74, 5.67, 5.21 and 3.00 ns at tt, ss_hot,
-ss_cold and ff_cold. The core is 218 by 336 um (73,286 um2), with 2.5 pF of
+it on its own. In its `signoff run` of 2026-12-20 on this machine, KLayout's DRC
+deck found no error and netgen matched the layout to the schematic. The
+extracted core (capacitance only) settles in 5.54, 12.61, 11.86 and 3.32 ns at
+tt, ss_hot, ss_cold and ff_cold (`signoff sim` of `signoff/cotter_core.toml`),
+against 5.54, 13.08, 12.57 and 3.30 ns for the schematic, so the slow corners
+miss there too. The core is 218 by 336 um (73,286 um2), with 2.5 pF of
 extracted wiring. The other testbenches still simulate the schematic core with
 its estimated wire loads, which are smaller than the extracted ones (gp and gn
 85 and 102 fF against 20 fF, outp and outn 181 and 200 fF against 40 fF).
@@ -122,12 +133,22 @@ In the CI run of 2026-12-20 the top run at tt took 3379 s for 96,681 time points
 that was not measured for this netlist, so expect `make sim` to take 35 to 60
 minutes. The bench allows 80 minutes.
 
-That CI run (`bash .ci/run` on a clean clone, 8 cores) took 105 minutes of wall
-time, over the 90 minutes it should take, and about 780 CPU minutes, estimated
-from eight busy cores (the eight top runs alone took 439 minutes by ngspice's
-own count). About 60 CPU minutes of other simulations shared the machine for
-part of it. It needs 8 cores, because the eight top runs alone take over 7 CPU
-hours.
+The last CI run that finished, for the previous landing, took 94 minutes of wall
+time (5637 s) on 8 cores, over the 90 minutes it should take. In the clean-clone
+run of 2026-12-20 the simulations' own run times added up to about 764 CPU
+minutes, of which the eight top runs took 439. It needs 8 cores, because the
+eight top runs alone take over 7 CPU hours. The two sign-off configurations now
+run side by side, and `signoff/cotter_core.toml` (DRC, LVS, extraction and four
+settle runs of the extracted core) adds about 15 CPU minutes. A CI run of this
+commit has not been timed here. A clean-clone run of an earlier state of it was
+stopped after its top runs, about 61 minutes in, when a testbench change it
+carried was found wrong.
+
+Three more targets run outside CI. `make layout` draws the core into
+`build/gds/`, `make plot` redraws `doc/sha_core_layout.png` from it, and
+`make crossed` runs the short testbenches at the crossed corners, two at a time
+(about 130 CPU minutes), and rewrites the table of the crossed-corner page in
+`doc/`.
 
 ## Ports
 
@@ -137,7 +158,7 @@ hours.
 | voutp, voutn | out | analog | Held output to the next stage |
 | vcm | out | analog | Common-mode reference for the input driver, 1.7 V |
 | clk | in | vdd | 100 MHz sampling clock |
-| next_a, next_b | out | vdd | Next-stage sampling clocks. The next stage must open its sampling switch on the falling edge of next_a (channel A's held output) and next_b (channel B's), and must connect its capacitors for a channel only once that channel's hold has begun, about 1.2 ns after the other channel's edge falls. Its sampling network must follow the output with a time constant of a few hundred ps (the testbenches use 1 pF behind complementary 50 um input switches and a 60 um reference switch), or the hold settles later |
+| next_a, next_b | out | vdd | Next-stage sampling clocks. The next stage must open its sampling switch on the falling edge of next_a (channel A's held output) and next_b (channel B's), and must connect its capacitors for a channel only once that channel's hold has begun, about 1.2 ns after the other channel's edge falls. The testbenches' stage (1 pF behind complementary 50 um input switches and a 10 um reference switch) makes the hold settle late at the slow corners |
 | clk_cal | out | dvdd | 50 MHz clock for cal_fsm |
 | cmp | out | dvdd | 1 when B's held output is above A's |
 | cmp_en, trim5 to trim0 | in | dvdd | From cal_fsm |
