@@ -131,7 +131,9 @@ calibration, which is kept only as a fallback and is not built.
        next_a, and its first-stage switches are 4 um wide so the loop settles.
        Calibration now ends at code 31 at tt and SFDR is 75.7 dB, but the
        comparator testbench still counts wrong decisions near balance at tt, the
-       slow corners and on every mismatch sample. Still open.
+       slow corners and on every mismatch sample. Two three-stage preamplifiers
+       were tried and not kept, and both showed the held outputs still moving
+       at the compare points. Still open.
      - ``comparator`` bench (rows ``comparator_sign``,
        ``comparator_sign_mismatch``). Top rows ``trim_step``,
        ``gain_mismatch`` and ``sfdr_typ``.
