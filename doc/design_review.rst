@@ -173,7 +173,8 @@ calibration, which is kept only as a fallback and is not built.
        of it and the summing-node switches the rest. For a fixed on-resistance
        that charge error cannot be sized down 20 times, so the charge must be
        kept off the top plate or B's offset trimmed, which changes the
-       architecture and is to be reviewed first.
+       architecture. An offset trim on B was proposed and reviewed (O1 to O9
+       below) and is not built.
      - Row ``offset_difference`` of the sampling bench. Pending.
    * - B6
      - Settling missed 8 ns at ss_hot (16.1 ns) and ss_cold (14.9 ns).
