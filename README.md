@@ -42,16 +42,16 @@ marked open stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Samples | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| sfdr_typ | at least 66 dB | 75.7 | | | | | top | met |
-| sfdr | at least 60 dB | 75.7 | 51.9 | 45.3 | 49.5 | | top | open |
-| sfdr_stretch (stretch) | 70 dB | 75.7 | | | | | top | met |
+| sfdr_typ | at least 66 dB | 79.3 | | | | | top, signoff sim | met |
+| sfdr | at least 60 dB | 79.3 | 51.9 | 45.3 | 49.5 | | top; tt by signoff sim | open |
+| sfdr_stretch (stretch) | 70 dB | 79.3 | | | | | top, signoff sim | met |
 | spur_mismatch | at most -63 dBc | | | | | -66.7, -51.0, -52.0, -73.4 | top | open |
 | cal_cycles_mismatch | at most 128 | | | | | 82 on each | top | met |
-| gain_mismatch | at most 0.1% | 0.087 | 0.251 | 0.112 | 0.004 | | top | open |
+| gain_mismatch | at most 0.1% | 0.072 | 0.251 | 0.112 | 0.004 | | top; tt by signoff sim | open |
 | gain_mismatch_mismatch | at most 0.1% | | | | | 0.019, 0.650, 0.624, 0.121 | top | open |
-| gain_mismatch_untrimmed (reported) | | 0.701 | 0.026 | 0.107 | 0.394 | | top | |
-| power | at most 20 mW | 18.57 | | | | | top | met |
-| trim_step (own) | 0.4 to 1.2% | 0.638 | 0.756 | 0.807 | 0.789 | | top | met |
+| gain_mismatch_untrimmed (reported) | | 0.676 | 0.026 | 0.107 | 0.394 | | top; tt by signoff sim | |
+| power | at most 20 mW | 18.62 | | | | | top, signoff sim | met |
+| trim_step (own) | 0.4 to 1.2% | 0.827 | 0.756 | 0.807 | 0.789 | | top; tt by signoff sim | met |
 | tone_half_mismatch (own) | at most -63 dBc | | | | | -60.1, -48.3, -51.0, -79.9 | top | open |
 | settle | at most 8 ns | 5.54 | 13.08 | 12.57 | 3.30 | | settle, signoff sim | open |
 | settle, extracted core | at most 8 ns | 5.54 | 12.61 | 11.86 | 3.32 | | settle of cotter_core, signoff sim | open |
@@ -78,7 +78,7 @@ marked open stand in `signoff/pending` with their reason.
 | comparator_sign (own) | 0 wrong | 1 | 2 | 4 | 0 | | comparator | open |
 | comparator_sign_mismatch (own) | 0 wrong | | | | | 2, 1, 2, 3 | comparator | open |
 
-The spectrum of the top testbench at tt, from that CI run, is in
+The spectrum of the top testbench at tt, from the CI run, is in
 `doc/spectrum_tt.png`, drawn by `benches/plot_spectrum.py` from the run's
 record. The model, the logic bench and flow, the drawn core and the planted
 faults are not built yet, so their rows are open too.
@@ -129,7 +129,9 @@ It simulates 2.79 us of the whole circuit with `set xtrtol=40`, because any
 XSPICE device otherwise makes ngspice cut trtol to 1 and run three times longer.
 In the CI run of 2026-12-20 the top run at tt took 3379 s for 96,681 time points
 (27,197 rejected) and 388,713 iterations, with all eight top runs sharing the
-8 cores (ngspice rusage in its log). A run on an idle machine is faster, but
+8 cores (ngspice rusage in its log). The `signoff sim` run of the committed
+netlists took 3567 s for 95,915 time points and 387,341 iterations, sharing the
+machine with other runs for its first 12 minutes. A run on an idle machine is faster, but
 that was not measured for this netlist, so expect `make sim` to take 35 to 60
 minutes. The bench allows 80 minutes.
 
