@@ -37,13 +37,13 @@ def limit_text(row):
 
 
 def read_run(log):
-    """Return the values and signoff's verdict of each row in one run."""
-    values, verdicts, exit_code = {}, {}, None
+    """Return the values, signoff's verdict of each row and the commit of one run."""
+    values, verdicts, exit_code, commit = {}, {}, None, "an unrecorded commit"
     if not log.exists():
-        return values, verdicts, "not run"
+        return values, verdicts, "not run", commit
     for line in log.read_text().splitlines():
         if line.startswith("commit "):
-            values["_commit"] = line.split(" ", 1)[1]
+            commit = line.split(" ", 1)[1]
         elif match := STATUS.match(line):
             verdicts[match.group(1)] = match.group(2), match.group(3)
         elif line.startswith("exit "):
@@ -53,7 +53,7 @@ def read_run(log):
         with open(table, newline="") as stream:
             for record in csv.DictReader(stream):
                 values[record["row"]] = float(record["value"])
-    return values, verdicts, None if exit_code == "0" else f"exit {exit_code}"
+    return values, verdicts, None if exit_code == "0" else f"exit {exit_code}", commit
 
 
 def cell(row, values, verdicts):
@@ -103,7 +103,7 @@ def main():
         bench = row["figure"].split(".")[0]
         entries = [row["name"], limit_text(row)]
         for corner in corners:
-            values, verdicts, fault = runs[bench, corner["name"]]
+            values, verdicts, fault, _ = runs[bench, corner["name"]]
             entries.append(cell(row, values, verdicts))
             verdict, words = verdicts.get(row["name"], (fault or "no verdict", ""))
             if verdict == "missed":
@@ -126,7 +126,7 @@ def main():
     commits = {}
     for bench in benches:
         for corner in corners:
-            commit = runs[bench, corner["name"]][0].pop("_commit", "an unrecorded commit")
+            commit = runs[bench, corner["name"]][3]
             commits.setdefault(commit, set()).add(bench)
     parts = [f"commit {commit} ({', '.join(sorted(names))})" for commit, names in sorted(commits.items())]
     stamp = (f"The figures below were simulated until {day} from the schematics, benches and rows "
