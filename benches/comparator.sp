@@ -2,7 +2,7 @@
 .include netlist/sha_core.spice
 .include netlist/cotter.spice
 
-.param fs_level=0.5 balance=0 stepping=0 t_probe=240n t_stop=376n
+.param fs_level=0.5 balance=0 stepping=0 t_probe=250n t_stop=376n
 .csparam t_probe={t_probe} t_stop={t_stop} supply={vdd}
 
 * Supplies
@@ -59,7 +59,9 @@ let half = supply/2
 * memory of the core, so the steps are centred on the difference the comparator
 * itself sees: B's held output at the strobe minus A's at the auto-zero opening.
 * The held outputs drift by about 1 mV until near 230 ns, so the balance is read
-* at the strobe near 236 ns and the large steps come first.
+* in the first frame whose auto-zero opens after 225 ns, and the large steps come
+* first. The calibration clock's divider can start in either parity, which puts
+* that frame's strobe near 236 ns or 246 ns, and the probe runs past both.
 save voutp voutn xdut.az xdut.strobe
 tran 20p $&t_probe 0 0.1n uic
 meas tran t_open when v(xdut.az)=$&half fall=1 td=225n

@@ -16,21 +16,29 @@ xcon_b next_a next_a_dl con_b con_b_n vdd 0 stage_connect
 xcon_a next_b next_b_dl con_a con_a_n vdd 0 stage_connect
 
 * Capacitors of channel A, then B
-xsap voutp nsa_ip nsa_tp next_a next_b con_a con_a_n ref vdd 0 stage_side
-xsan voutn nsa_in nsa_tn next_a next_b con_a con_a_n ref vdd 0 stage_side
-xsbp voutp nsb_ip nsb_tp next_b next_a con_b con_b_n ref vdd 0 stage_side
-xsbn voutn nsb_in nsb_tn next_b next_a con_b con_b_n ref vdd 0 stage_side
+xsap voutp nsa_ip nsa_tp next_a next_b con_a con_a_n ref ref_lo vdd 0 stage_side
+xsan voutn nsa_in nsa_tn next_a next_b con_a con_a_n ref ref_lo vdd 0 stage_side
+xsbp voutp nsb_ip nsb_tp next_b next_a con_b con_b_n ref ref_lo vdd 0 stage_side
+xsbn voutn nsb_in nsb_tn next_b next_a con_b con_b_n ref ref_lo vdd 0 stage_side
 vref ref 0 1.7
+* The plate that freezes the sample sits at the next stage's own input common
+* mode, below the output's. Its switch, with the same gate load on next_a and
+* next_b, then has 2.5 V of gate drive instead of 1.6 V and less body effect.
+* At 1.7 V it was 1.3 kohm at ss_hot, in series with the 1 pF, and that doublet
+* set the hold's slow tail.
+vref_lo ref_lo 0 0.8
 
-.subckt stage_side out plate_in plate_ref own reset connect connect_n ref vdd vss
+.subckt stage_side out plate_in plate_ref own reset connect connect_n ref ref_lo vdd vss
 xc plate_in plate_ref cap_cmim w=25.8u l=25.8u
-xsref plate_ref own ref vss sg13_hv_nmos w=10u l=0.6u
+* 0.8 V keeps the frozen plate, which follows the output by up to 0.5 V until
+* the input switch opens, above ground with the gate at 0
+xsref plate_ref own ref_lo vss sg13_hv_nmos w=10u l=0.6u
 * Complementary input switch, as the stage's own would be. An NMOS alone
 * reached 3.7 kohm at +FS and ss_hot and slowed the hold's settling.
 xsin out connect plate_in vss sg13_hv_nmos w=50u l=0.6u
 xsinp out connect_n plate_in vdd sg13_hv_pmos w=50u l=0.5u
 xrin plate_in reset ref vss sg13_hv_nmos w=10u l=0.6u
-xrref plate_ref reset ref vss sg13_hv_nmos w=10u l=0.6u
+xrref plate_ref reset ref_lo vss sg13_hv_nmos w=10u l=0.6u
 .ends stage_side
 
 * Connect while the edge and its delayed copy are both low

@@ -147,13 +147,13 @@ xnxb_n1 nxb_n b5 nxb_m vss sg13_hv_nmos w=2u l=1.15u ; long channel matches the 
 xnxb_n2 nxb_m a2 vss vss sg13_hv_nmos w=2u l=1.15u
 xnxb_p1 nxb_n b5 vdd vdd sg13_hv_pmos w=2u l=1.15u
 xnxb_p2 nxb_n a2 vdd vdd sg13_hv_pmos w=2u l=1.15u
-xnxb_n nextb nxb_n vss vss sg13_hv_nmos w=3u l=0.6u ; 100 fF
+xnxb_n nextb nxb_n vss vss sg13_hv_nmos w=6u l=0.6u ; fast fall into 100 fF, the next stage samples on it
 xnxb_p nextb nxb_n vdd vdd sg13_hv_pmos w=6u l=0.5u ng=2
 xnxa_n1 nxa_n a5 nxa_m vss sg13_hv_nmos w=2u l=1.15u ; same as nextb
 xnxa_n2 nxa_m b2 vss vss sg13_hv_nmos w=2u l=1.15u
 xnxa_p1 nxa_n a5 vdd vdd sg13_hv_pmos w=2u l=1.15u
 xnxa_p2 nxa_n b2 vdd vdd sg13_hv_pmos w=2u l=1.15u
-xnxa_n nexta nxa_n vss vss sg13_hv_nmos w=3u l=0.6u
+xnxa_n nexta nxa_n vss vss sg13_hv_nmos w=6u l=0.6u
 xnxa_p nexta nxa_n vdd vdd sg13_hv_pmos w=6u l=0.5u ng=2
 
 * steering switches
