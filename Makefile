@@ -6,8 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOP_RUN := build/signoff/cotter.sim.top/spec/top/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUT := build/gds/sha_core.gds build/lvs/sha_core.spice
+MERGED := build/merged/sha_core.spice
 
-.PHONY: all setup sim test pytest signoff layout plot clean
+.PHONY: all setup sim test pytest signoff layout merged plot clean
 
 all: $(RTL_BUILD)/cal_fsm.vvp
 
@@ -35,7 +36,7 @@ pytest:
 
 # The configurations run side by side and share the cores, and each log is
 # printed when its run ends
-signoff: $(LAYOUT)
+signoff: $(LAYOUT) $(MERGED)
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -60,6 +61,16 @@ build/gds/sha_core.gds: layout/sha_core.py netlist/sha_core.spice netlist/ota.sp
 build/lvs/sha_core.spice: netlist/sha_core.spice
 	mkdir -p $(@D)
 	sed -e '/^\* estimated wire loads/d' -e '/^cw_/d' $< > $@
+
+# Extract the core with Magic and merge its parallel fingers, which the
+# benches would otherwise simulate one by one. The empty merged variable
+# makes signoff extract run Magic instead of copying the merged netlist.
+merged: $(MERGED)
+
+$(MERGED): $(LAYOUT) layout/merge_fingers.py signoff/cotter_core.toml
+	signoff extract signoff/cotter_core.toml sha_core -D merged=
+	mkdir -p $(@D)
+	$(PYTHON) layout/merge_fingers.py build/extracted/sha_core.spice $@
 
 # Picture the layout
 plot: build/gds/sha_core.gds
