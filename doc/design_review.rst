@@ -185,10 +185,13 @@ calibration, which is kept only as a fallback and is not built.
        summing-node switches are not narrowed. The settle testbench timed the
        wrong hold at ss_hot and now reads 5.5 ns at tt, 13.1 ns at ss_hot,
        12.6 ns at ss_cold and 3.3 ns at ff_cold. The slow tail at the slow
-       corners comes from the testbenches' next stage, whose 10 um reference
-       switch keeps drawing current for several ns. A wider switch mended the
+       corners came from the testbenches' next stage, whose 10 um reference
+       switch kept drawing current for several ns. A wider switch mended the
        settling but delayed the stage's sampling edge, so it was taken back.
-       Still open.
+       The stage now freezes its sample at 0.8 V instead of 1.7 V, which gives
+       the same switch 2.5 V of gate drive, and clock_gen's next-stage
+       pull-downs are twice as wide. The schematic settles in 3.95, 5.99,
+       4.49 and 2.78 ns at tt, ss_hot, ss_cold and ff_cold.
      - Row ``settle`` at every corner, on the schematic and on the extracted
        core.
    * - B7

@@ -347,9 +347,20 @@ the switch opened about 0.2 ns after next_b, near the summing switch's
 opening, so the stage sampled the end of the hold. In a CI rehearsal run that
 gave 1.03% of gain mismatch after trim and 46 dB of SFDR at tt, and the top runs
 at ss_hot and ss_cold ended at code 18. The next stage is back at its 10 um
-switch. A faster reference side that keeps the same gate load on next_a and
-next_b, such as a reference below vcm for the NMOS or a complementary switch
-whose PMOS opens no later, is the next step. This is still open.
+switch.
+
+The mended next stage keeps the 10 um switch and moves its reference, the level
+at which the stage freezes its sample, from 1.7 V to 0.8 V. The switch then has
+2.5 V of gate drive and less body effect, with the same gate load on next_a and
+next_b. 0.8 V keeps the frozen plate above ground while it follows the output
+until the input switch opens. The hold now settles in 3.95, 5.99, 4.49 and
+2.78 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim` of the settle
+testbench on the schematic).
+
+With the lower reference the switch's channel holds more charge, and next_b's
+falling edge came 80 ps later at ff_cold, so clock_order fell from 218 to 173 ps
+there. The pull-downs of clock_gen's next-stage drivers are now 6 um instead of
+3 um, and clock_order is 311, 416, 343 and 238 ps at the four corners.
 
 Comparator with the equalizer back on three stages
 --------------------------------------------------
