@@ -362,6 +362,12 @@ falling edge came 80 ps later at ff_cold, so clock_order fell from 218 to 173 ps
 there. The pull-downs of clock_gen's next-stage drivers are now 6 um instead of
 3 um, and clock_order is 311, 416, 343 and 238 ps at the four corners.
 
+With the extracted core in every testbench, the summing switches opened about
+50 ps earlier than on the schematic, and clock_order read 195 ps at ff_cold
+(`signoff sim` of the settle testbench). The pull-down of each summing switch's
+NOR on the opening tap is now 1.2 um long instead of 0.6 um, and the extracted
+core gives 408, 375 and 289 ps at tt, ss_cold and ff_cold.
+
 Comparator with the equalizer back on three stages
 --------------------------------------------------
 
