@@ -5,7 +5,7 @@ RTL_BUILD := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOP_RUN := build/signoff/cotter.sim.top/spec/top/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-LAYOUT := build/gds/sha_core.gds
+LAYOUT := build/gds/sha_core.gds build/lvs/sha_core.spice
 MERGED := build/merged/sha_core.spice
 
 .PHONY: all setup sim test pytest signoff layout merged plot clean
@@ -24,7 +24,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Run the top testbench at typical and plot its spectrum
-sim: setup all $(MERGED)
+sim: setup all
 	signoff sim signoff/cotter.toml top --corner tt --samples 0
 	$(PYTHON) benches/plot_spectrum.py $(TOP_RUN)/record.txt doc/spectrum_tt.png
 
@@ -56,6 +56,12 @@ layout: $(LAYOUT)
 build/gds/sha_core.gds: layout/sha_core.py netlist/sha_core.spice netlist/ota.spice netlist/boost_n.spice netlist/boost_p.spice netlist/cmfb.spice
 	$(KLAYOUT) -r layout/sha_core.py
 
+# Compare the layout with the core's netlist less its estimated wire loads,
+# which the extraction replaces
+build/lvs/sha_core.spice: netlist/sha_core.spice
+	mkdir -p $(@D)
+	sed -e '/^\* estimated wire loads/d' -e '/^cw_/d' $< > $@
+
 # Extract the core with Magic and merge its parallel fingers, which the
 # benches would otherwise simulate one by one. The empty merged variable
 # makes signoff extract run Magic instead of copying the merged netlist.
@@ -83,7 +89,7 @@ CROSSED_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CO
 .PHONY: crossed crossed-runs
 
 # Run each short bench at each crossing, two at a time, then write the table
-crossed: setup $(MERGED)
+crossed: setup
 	$(MAKE) -j2 crossed-runs
 	$(PYTHON) crossed/table.py $(CROSSED_CONFIG) $(CROSSED_OUT) doc/crossed_corners.rst
 

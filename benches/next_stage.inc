@@ -2,7 +2,8 @@
 * One bottom-plate-sampled 1 pF network per channel and side. A channel's
 * capacitors sit at ref while the other channel's edge is high, connect to the
 * output once that channel's hold has begun, and freeze at the channel's own
-* edge, when the plate on the ref side opens.
+* edge, when the plate on the ref side opens. The input side opens about 0.2 ns
+* later, before the output leaves the held value.
 cwire_na next_a 0 30f
 cwire_nb next_b 0 30f
 
@@ -12,8 +13,8 @@ cwire_nb next_b 0 30f
 * still closed, which left a share of that channel's output on x.
 xdly_a next_a next_a_dl vdd 0 stage_delay
 xdly_b next_b next_b_dl vdd 0 stage_delay
-xcon_b next_a next_a_dl con_b con_b_n vdd 0 stage_connect
-xcon_a next_b next_b_dl con_a con_a_n vdd 0 stage_connect
+xcon_b next_a next_a_dl next_b con_b con_b_n vdd 0 stage_connect
+xcon_a next_b next_b_dl next_a con_a con_a_n vdd 0 stage_connect
 
 * Capacitors of channel A, then B
 xsap voutp nsa_ip nsa_tp next_a next_b con_a con_a_n ref ref_lo vdd 0 stage_side
@@ -41,12 +42,20 @@ xrin plate_in reset ref vss sg13_hv_nmos w=10u l=0.6u
 xrref plate_ref reset ref_lo vss sg13_hv_nmos w=10u l=0.6u
 .ends stage_side
 
-* Connect while the edge and its delayed copy are both low
-.subckt stage_connect edge delayed connect connect_n vdd vss
+* Connect while the other edge and its delayed copy are low and the own edge is high
+* Staying on after the own edge let the frozen plate follow the output into the
+* other channel's hold, and the reset at the other edge began while the
+* capacitors were still on the output, which gave each hold a memory of the
+* other channel's output.
+.subckt stage_connect edge delayed own connect connect_n vdd vss
+xo1 own_b own vss vss sg13_hv_nmos w=2u l=0.6u
+xo2 own_b own vdd vdd sg13_hv_pmos w=4u l=0.5u
 xn1 nor edge vss vss sg13_hv_nmos w=2u l=0.6u
 xn2 nor delayed vss vss sg13_hv_nmos w=2u l=0.6u
-xp1 nor_m edge vdd vdd sg13_hv_pmos w=8u l=0.5u
-xp2 nor delayed nor_m vdd sg13_hv_pmos w=8u l=0.5u
+xn3 nor own_b vss vss sg13_hv_nmos w=2u l=0.6u
+xp1 nor_m edge vdd vdd sg13_hv_pmos w=12u l=0.5u
+xp2 nor_m2 delayed nor_m vdd sg13_hv_pmos w=12u l=0.5u
+xp3 nor own_b nor_m2 vdd sg13_hv_pmos w=12u l=0.5u
 xinv1 nor connect_n vdd vss stage_inv
 xinv2 connect_n connect vdd vss stage_inv
 .ends stage_connect

@@ -386,3 +386,22 @@ trial also made the comparator testbench's probe find its frame in either
 divider parity, which the crossing ff_hot_low needs, but the testbench kept here
 does not have that change yet. The comparator kept is the two-stage one with
 the equalizer. This is still open.
+
+Extracted core in every testbench
+---------------------------------
+
+The extracted core listed every gate finger as a device of its own, 583
+transistors against about 140 in the schematic, so its settle testbench ran 2.2
+times longer than the schematic's. ``layout/merge_fingers.py`` now merges the
+parallel fingers into one device each (103), and the merged netlist runs as fast
+as the schematic (4 min 46 s against 4 min 32 s for the settle testbench at tt).
+
+With the merged core in every testbench of the main configuration, the memory
+testbench at tt read channel offsets of +11.6 mV on A and -10.0 mV on B, against
+-0.2 and +0.17 mV on the schematic (`signoff sim` runs of both). The drawn
+wiring couples the two channels' top plates and their steering clocks unequally.
+For example tan couples 5.1 fF to sta_b while tbn couples 3.5 fF to stb_b, and
+tbp couples 7.7 fF to tbn while tap couples 5.2 fF to it. A 21 mV offset
+difference is a tone near -33 dBc at fs/2, so the main configuration is back on
+the schematic core until the A and B wiring is balanced. The core configuration
+signs off on the merged netlist.
