@@ -126,7 +126,7 @@ xb4d1_p b4i b4 vdd vdd sg13_hv_pmos w=2u l=1u
 xb4d2_n b4d b4i vss vss sg13_hv_nmos w=1u l=1u
 xb4d2_p b4d b4i vdd vdd sg13_hv_pmos w=2u l=1u
 xsmb_n1 smb b4d vss vss sg13_hv_nmos w=1u l=0.6u ; NOR and taper at the track taper's effort
-xsmb_n2 smb a3 vss vss sg13_hv_nmos w=1u l=1.2u ; slow opening keeps it after the next-stage edge
+xsmb_n2 smb a3 vss vss sg13_hv_nmos w=1u l=0.6u
 xsmb_p1 smb_m b4d vdd vdd sg13_hv_pmos w=1.5u l=0.5u
 xsmb_p2 smb a3 smb_m vdd sg13_hv_pmos w=1.5u l=0.5u
 xsmbb_n sumb_b smb vss vss sg13_hv_nmos w=2u l=0.6u ; 150 fF
@@ -134,7 +134,7 @@ xsmbb_p sumb_b smb vdd vdd sg13_hv_pmos w=4u l=0.5u
 xsmb_n sumb sumb_b vss vss sg13_hv_nmos w=2.4u l=0.6u ; 150 fF
 xsmb_p sumb sumb_b vdd vdd sg13_hv_pmos w=4.8u l=0.5u
 xsma_n1 sma a4d vss vss sg13_hv_nmos w=1u l=0.6u ; same as sumb
-xsma_n2 sma b3 vss vss sg13_hv_nmos w=1u l=1.2u
+xsma_n2 sma b3 vss vss sg13_hv_nmos w=1u l=0.6u
 xsma_p1 sma_m a4d vdd vdd sg13_hv_pmos w=1.5u l=0.5u
 xsma_p2 sma b3 sma_m vdd sg13_hv_pmos w=1.5u l=0.5u
 xsmab_n suma_b sma vss vss sg13_hv_nmos w=2u l=0.6u
