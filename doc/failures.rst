@@ -364,28 +364,30 @@ there. The pull-downs of clock_gen's next-stage drivers are now 6 um instead of
 
 With the extracted core in every testbench, the summing switches opened about
 50 ps earlier than on the schematic, and clock_order read 195 ps at ff_cold
-(`signoff sim` of the settle testbench). The pull-down of each summing switch's
-NOR on the opening tap is now 1.2 um long instead of 0.6 um, and the extracted
-core gives 408, 375 and 289 ps at tt, ss_cold and ff_cold.
+(`signoff sim` of the settle testbench). A 1.2 um long pull-down on the opening
+tap of each summing switch's NOR gave 408, 375 and 289 ps at tt, ss_cold and
+ff_cold on the extracted core, but it gave channel B a memory of A's output. The
+memory testbench at tt read -0.35% for memory_b and 0.69% for gain_step_hf with
+it, and 0.09% and 0.12% with the 0.6 um pull-down back (hand-run copies of the
+same deck, the next stage as committed), and the top testbench at tt fell to
+51.9 dB of SFDR. The 0.6 um pull-down is back, and the clock order on the
+extracted core is open with the extracted core itself.
 
-Comparator with the equalizer back on three stages
---------------------------------------------------
+The lower reference also moves the comparator's view of A. The next stage's
+larger switch charge moves the held outputs by about 2 mV from 0.3 ns before
+next_a falls, and the comparator takes A when its auto-zero opens, about 0.5 ns
+before that edge. The comparator testbench at tt then decided 5 of 10 steps
+wrong with a threshold of -0.92 mV, against 2 of 9 and -0.04 mV with the stage at
+1.7 V (`signoff sim` runs, both with the 1.2 um pull-down above). In the top
+testbench at tt, before the connect change below and the wider next-stage
+pull-downs, calibration ended at code 30 with 0.128% of gain mismatch and 71.1 dB
+of SFDR, against code 32, 0.072% and 79.3 dB with the stage at 1.7 V. Taking A
+earlier in the hold, away from the next-stage edge, is the next step.
 
-The three-stage preamplifier above was tried again with an equalizer across all
-three stage outputs, closed from the last auto-zero release until samp falls,
-and with the last release moved to about 0.5 ns before next_a so that A and B
-are taken at the same point of their holds. It made 3 wrong decisions of 8 at
-tt and at ff_cold and 3, 2, 2 and 3 on the four mismatch samples, so it was not
-kept either. Every miss was a positive step of 0.4 to 0.75 mV decided below,
-a systematic offset of about +0.2 to +0.85 mV. These runs still had the next
-stage's slow reference switch, and the held outputs moved by 7 to 8.5 mV/ns at
-both compare points at tt, which through a gain of about 35 the latch sees as
-about 260 mV/ns. At ff_cold, where they moved about 2 mV/ns, the offset was
-+0.85 mV all the same, so the later release also adds a static offset. The
-trial also made the comparator testbench's probe find its frame in either
-divider parity, which the crossing ff_hot_low needs, but the testbench kept here
-does not have that change yet. The comparator kept is the two-stage one with
-the equalizer. This is still open.
+The testbenches' next stage also kept its input switches on after its own edge,
+until the other channel's edge, and began resetting its capacitors at that edge
+while they were still on the output. Its input switches now open about 0.2 ns
+after its reference switches, as in a bottom-plate-sampled stage.
 
 Extracted core in every testbench
 ---------------------------------

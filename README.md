@@ -160,7 +160,7 @@ Three more targets run outside CI. `make layout` draws the core into
 | voutp, voutn | out | analog | Held output to the next stage |
 | vcm | out | analog | Common-mode reference for the input driver, 1.7 V |
 | clk | in | vdd | 100 MHz sampling clock |
-| next_a, next_b | out | vdd | Next-stage sampling clocks. The next stage must open its sampling switch on the falling edge of next_a (channel A's held output) and next_b (channel B's), and must connect its capacitors for a channel only once that channel's hold has begun, about 1.2 ns after the other channel's edge falls. The testbenches' stage (1 pF behind complementary 50 um input switches and a 10 um reference switch) makes the hold settle late at the slow corners |
+| next_a, next_b | out | vdd | Next-stage sampling clocks. The next stage must open its sampling switch on the falling edge of next_a (channel A's held output) and next_b (channel B's), and must connect its capacitors for a channel only once that channel's hold has begun, about 1.2 ns after the other channel's edge falls. The testbenches' stage has 1 pF per side behind complementary 50 um input switches, frozen by a 10 um NMOS reference switch to 0.8 V, and its input switches open about 0.2 ns after the reference switch |
 | clk_cal | out | dvdd | 50 MHz clock for cal_fsm |
 | cmp | out | dvdd | 1 when B's held output is above A's |
 | cmp_en, trim5 to trim0 | in | dvdd | From cal_fsm |
