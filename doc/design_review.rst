@@ -133,7 +133,11 @@ calibration, which is kept only as a fallback and is not built.
        comparator testbench still counts wrong decisions near balance at tt, the
        slow corners and on every mismatch sample. Two three-stage preamplifiers
        were tried and not kept, and both showed the held outputs still moving
-       at the compare points. Still open.
+       at the compare points. With the testbenches' next stage at 0.8 V its
+       larger switch charge moves the held outputs by about 2 mV just after the
+       comparator takes A, 0.5 ns before next_a falls, and the comparator
+       testbench at tt read a threshold of -0.92 mV. Taking A earlier in the
+       hold is the next step. Still open.
      - ``comparator`` bench (rows ``comparator_sign``,
        ``comparator_sign_mismatch``). Top rows ``trim_step``,
        ``gain_mismatch`` and ``sfdr_typ``.
@@ -189,9 +193,12 @@ calibration, which is kept only as a fallback and is not built.
        switch kept drawing current for several ns. A wider switch mended the
        settling but delayed the stage's sampling edge, so it was taken back.
        The stage now freezes its sample at 0.8 V instead of 1.7 V, which gives
-       the same switch 2.5 V of gate drive, and clock_gen's next-stage
-       pull-downs are twice as wide. The schematic settles in 3.95, 5.99,
-       4.49 and 2.78 ns at tt, ss_hot, ss_cold and ff_cold.
+       the same switch 2.5 V of gate drive, its input switches open about
+       0.2 ns after that switch, and clock_gen's next-stage pull-downs are
+       twice as wide. In the CI rehearsal of 2026-12-21 the schematic settles
+       in 4.02, 6.17, 4.58 and 2.79 ns at tt, ss_hot, ss_cold and ff_cold, and
+       the extracted core in 4.28, 5.85, 4.95 and 3.09 ns. Closed. The lower
+       reference moved the comparator's view of A (see B1).
      - Row ``settle`` at every corner, on the schematic and on the extracted
        core.
    * - B7

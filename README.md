@@ -25,16 +25,12 @@ decisions for each bit.
 
 ## Results
 
-The figures are from the schematic, except the row that names the extracted
-core, and come from runs of the sign-off command on this machine:
-
-- The top, memory, comparator, loops and startup benches are from the CI run of
-  2026-12-20 on a clean clone of an earlier commit. The steering and cm drivers
-  of clock_gen were widened after it, and these benches were not run again with
-  them, except where a row names a `signoff sim` run.
-- The settle and sampling benches and the extracted core are from `signoff sim`
-  runs of the netlists as committed now. The noise figures are from a
-  `signoff sim` run after the CI run's noise fix.
+Every figure below comes from the clean-clone CI rehearsal of this commit on
+this machine (`.ci/run`, 2026-12-21), unless a row names another run. The main
+configuration simulates the schematic core with its estimated wire loads. The
+extracted column holds what the core configuration simulates on the drawn core,
+extracted with capacitance only and its fingers merged. No other testbench has
+run on the extracted core yet (see Layout).
 
 The four corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V,
 -40 C) and ff_cold (3.6 V, -40 C). Mismatch rows run at tt on fixed seeds. Rows
@@ -42,45 +38,47 @@ marked open stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Samples | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| sfdr_typ | at least 66 dB | 79.3 | | | | | top, signoff sim | met |
-| sfdr | at least 60 dB | 79.3 | 51.9 | 45.3 | 49.5 | | top; tt by signoff sim | open |
-| sfdr_stretch (stretch) | 70 dB | 79.3 | | | | | top, signoff sim | met |
-| spur_mismatch | at most -63 dBc | | | | | -66.7, -51.0, -52.0, -73.4 | top | open |
-| cal_cycles_mismatch | at most 128 | | | | | 82 on each | top | met |
-| gain_mismatch | at most 0.1% | 0.072 | 0.251 | 0.112 | 0.004 | | top; tt by signoff sim | open |
-| gain_mismatch_mismatch | at most 0.1% | | | | | 0.019, 0.650, 0.624, 0.121 | top | open |
-| gain_mismatch_untrimmed (reported) | | 0.676 | 0.026 | 0.107 | 0.394 | | top; tt by signoff sim | |
-| power | at most 20 mW | 18.62 | | | | | top, signoff sim | met |
-| trim_step (own) | 0.4 to 1.2% | 0.827 | 0.756 | 0.807 | 0.789 | | top; tt by signoff sim | met |
-| tone_half_mismatch (own) | at most -63 dBc | | | | | -60.1, -48.3, -51.0, -79.9 | top | open |
-| settle | at most 8 ns | 5.54 | 13.08 | 12.57 | 3.30 | | settle, signoff sim | open |
-| settle, extracted core | at most 8 ns | 5.54 | 12.61 | 11.86 | 3.32 | | settle of cotter_core, signoff sim | open |
+| sfdr_typ | at least 66 dB | 68.4 | | | | | top | met |
+| sfdr | at least 60 dB | 68.4 | 51.6 | 50.8 | 48.5 | | top | open |
+| sfdr_stretch (stretch) | 70 dB | 68.4 | | | | | top | not met, gates nothing |
+| spur_mismatch | at most -63 dBc | | | | | -64.9, -51.0, -52.9, -72.0 | top | open |
+| tone_half_mismatch (own) | at most -63 dBc | | | | | -61.8, -48.2, -52.5, -69.4 | top | open |
+| cal_cycles_mismatch | at most 128 | 82 | 82 | 82 | 82 | 82 on each | top | met |
+| gain_mismatch | at most 0.1% | 0.147 | 0.502 | 0.559 | 0.001 | | top | open |
+| gain_mismatch_mismatch | at most 0.1% | | | | | 0.158, 0.666, 0.596, 0.137 | top | open |
+| final trim code (reported) | | 30 | 21 | 18 | 40 | 30, 19, 21, 31 | top | |
+| gain_mismatch_untrimmed (reported) | | 0.699 | 0.087 | 0.006 | 0.423 | 0.866, 0.158, 0.654, 0.649 | top | |
+| power | at most 20 mW | 18.86 | | | | | top | met |
+| trim_step (own) | 0.4 to 1.2% | 0.551 | 0.741 | 0.542 | 0.784 | | top | met |
+| settle, schematic | at most 8 ns | 4.02 | 6.17 | 4.58 | 2.79 | | settle | met |
+| settle, extracted core | at most 8 ns | 4.28 | 5.85 | 4.95 | 3.09 | | settle of cotter_core | met |
 | ota_pm | at least 60 deg | 82.8 | 78.9 | 79.9 | 85.1 | | loops | met |
 | boost_n_pm | at least 45 deg | 59.1 | 61.0 | 59.9 | 58.1 | | loops | met |
 | boost_p_pm | at least 45 deg | 80.0 | 80.7 | 79.9 | 79.8 | | loops | met |
 | cmfb_pm | at least 45 deg | 88.9 | 85.9 | 86.8 | 92.0 | | loops | met |
 | preamp_pm | at least 45 deg | 75.2 | 77.1 | 77.6 | 74.9 | | loops | met |
 | bias_startup | at most 2 us | 0 | 0 | 0.001 | 0 | | startup | met |
-| snr_estimate (an estimate from .noise) | at least 62 dB | 66.6 | 65.7 | 67.8 | 67.7 | | noise, signoff sim | met |
+| snr_estimate (an estimate from .noise) | at least 62 dB | 66.1 | 65.7 | 67.8 | 67.7 | | noise | met |
 | x_window (own) | at least 100 mV | 160 | 123 | 292 | 173 | | loops | met |
 | swing_margin (own) | at least 150 mV | 216 | 169 | 229 | 204 | | loops | met |
-| clock_order (own) | at least 200 ps | 311 | 415 | 351 | 218 | | settle, signoff sim | met |
-| nonoverlap (own) | at least 300 ps | 618 | 900 | 631 | 415 | | settle, signoff sim | met |
-| steer_lag (own) | at least 100 ps | 197 | 287 | 204 | 118 | | settle, signoff sim | met |
-| steer_lag_max (own) | at most 300 ps | 197 | 288 | 205 | 118 | | settle, signoff sim | met |
-| cm_lead (own) | at least 100 ps | 194 | 288 | 212 | 124 | | settle, signoff sim | met |
-| cm_lead_max (own) | at most 300 ps | 194 | 288 | 212 | 124 | | settle, signoff sim | met |
-| offset_difference (own) | at most 0.1 mV, one sigma | | | | | 2.22 over 20 | sampling, signoff sim | open |
-| skew (own) | at most 1 ps, one sigma | | | | | 0.97 over 20, mean +0.82 | sampling, signoff sim | met |
-| memory_a (own) | -0.02 to 0.02% | 0.192 | 1.092 | 1.561 | -0.038 | | memory | open |
-| memory_b (own) | -0.02 to 0.02% | 0.151 | 0.438 | 0.873 | -0.391 | | memory | open |
-| gain_step_hf (own) | -0.05 to 0.05% | 0.063 | 2.310 | 1.598 | 0.685 | | memory | open |
-| comparator_sign (own) | 0 wrong | 1 | 2 | 4 | 0 | | comparator | open |
-| comparator_sign_mismatch (own) | 0 wrong | | | | | 2, 1, 2, 3 | comparator | open |
-
-The spectrum of the top testbench at tt, from the CI run, is in
+| clock_order (own) | at least 200 ps | 308 | 410 | 325 | 234 | | settle | met |
+| nonoverlap (own) | at least 300 ps | 622 | 903 | 634 | 418 | | settle | met |
+| steer_lag (own) | at least 100 ps | 196 | 287 | 204 | 118 | | settle | met |
+| steer_lag_max (own) | at most 300 ps | 197 | 288 | 205 | 118 | | settle | met |
+| cm_lead (own) | at least 100 ps | 194 | 288 | 212 | 124 | | settle | met |
+| cm_lead_max (own) | at most 300 ps | 194 | 288 | 212 | 124 | | settle | met |
+| offset_difference (own) | at most 0.1 mV, one sigma | | | | | 2.26 over 20 | sampling | open |
+| skew (own) | at most 1 ps, one sigma | | | | | 0.94 over 20, mean +0.82 | sampling | met |
+| memory_a (own) | -0.02 to 0.02% | 0.137 | -0.151 | -0.121 | -0.079 | | memory | open |
+| memory_b (own) | -0.02 to 0.02% | 0.088 | -0.055 | -0.011 | -0.466 | | memory | open |
+| gain_step_hf (own) | -0.05 to 0.05% | 0.120 | -0.188 | -0.332 | 0.727 | | memory | open |
+| comparator_sign (own) | 0 wrong | 3 | 5 | 4 | 0 | | comparator | open |
+| comparator_sign_mismatch (own) | 0 wrong | | | | | 2, 1, 2, 1 | comparator | open |
+The spectrum of the top testbench at tt, from the CI rehearsal, is in
 `doc/spectrum_tt.png`, drawn by `benches/plot_spectrum.py` from the run's
-record. The model, the logic bench and flow, the drawn core and the planted
+record. The largest spur is the alias of the channels' gain difference at
+fs/2 minus fin, because calibration stops at code 30 (see the comparator in
+`doc/design_review.rst`). The model, the logic bench and flow and the planted
 faults are not built yet, so their rows are open too.
 
 ![Spectrum at tt](doc/spectrum_tt.png)
@@ -90,16 +88,23 @@ faults are not built yet, so their rows are open too.
 `layout/sha_core.py` draws sha_core with the kit's PCells: the OTA's input pair
 and cascodes split ABBA, the four 1 pF sampling capacitors in a 2 by 2 array
 with A's and B's on the two diagonals and a ring of 12 dummies, and channel B's
-switches as the mirror image of channel A's. `signoff/cotter_core.toml` checks
-it on its own. In its `signoff run` of 2026-12-20 on this machine, KLayout's DRC
-deck found no error and netgen matched the layout to the schematic. The
-extracted core (capacitance only) settles in 5.54, 12.61, 11.86 and 3.32 ns at
-tt, ss_hot, ss_cold and ff_cold (`signoff sim` of `signoff/cotter_core.toml`),
-against 5.54, 13.08, 12.57 and 3.30 ns for the schematic, so the slow corners
-miss there too. The core is 218 by 336 um (73,286 um2), with 2.5 pF of
-extracted wiring. The other testbenches still simulate the schematic core with
-its estimated wire loads, which are smaller than the extracted ones (gp and gn
-85 and 102 fF against 20 fF, outp and outn 181 and 200 fF against 40 fF).
+switches as the mirror image of channel A's. The core is 218 by 336 um
+(73,286 um2), with 2.5 pF of extracted wiring.
+
+`signoff/cotter_core.toml` checks the core on its own: KLayout's DRC deck, netgen
+LVS, extraction (capacitance only) and the settle testbench on the extracted
+core. The extraction lists every gate finger as a device, 583 in all, which made
+the testbenches run 2.2 times longer than on the schematic, so
+`layout/merge_fingers.py` merges the parallel fingers into 103 devices first
+(`make merged`), and the configuration signs off on that netlist. In the CI
+rehearsal of this commit the extracted core settled in 4.28, 5.85, 4.95 and
+3.09 ns at tt, ss_hot, ss_cold and ff_cold.
+
+The main configuration still simulates the schematic core with its estimated
+wire loads. With the merged extracted core in its memory testbench at tt, the
+channels read offsets of +11.6 and -10.0 mV, because the drawn wiring couples
+A's and B's top plates and steering clocks unequally (`doc/failures.rst`). That
+would be a tone near -33 dBc at fs/2, so the wiring must be balanced first.
 
 ![sha_core layout](doc/sha_core_layout.png)
 
@@ -127,24 +132,20 @@ Both install the Python packages of `requirements.txt` with pip and compile
 `rtl/cal_fsm.sv` for ngspice's d_cosim first. The top testbench is the long one.
 It simulates 2.79 us of the whole circuit with `set xtrtol=40`, because any
 XSPICE device otherwise makes ngspice cut trtol to 1 and run three times longer.
-In the CI run of 2026-12-20 the top run at tt took 3379 s for 96,681 time points
-(27,197 rejected) and 388,713 iterations, with all eight top runs sharing the
-8 cores (ngspice rusage in its log). The `signoff sim` run of the committed
-netlists took 3567 s for 95,915 time points and 387,341 iterations, sharing the
-machine with other runs for its first 12 minutes. A run on an idle machine is faster, but
-that was not measured for this netlist, so expect `make sim` to take 35 to 60
-minutes. The bench allows 80 minutes.
+In the clean-clone CI rehearsal of 2026-12-21 the top run at tt took 4339 s for
+95,787 time points (26,548 rejected) and 387,036 iterations, with all eight top
+runs and, for its first 15 minutes, the core configuration sharing the 8 cores
+(ngspice rusage in its log). A `signoff sim` run of the previous netlists, with
+other runs on the machine for its first 12 minutes, took 3567 s, so expect
+`make sim` to take about an hour. The bench
+allows 80 minutes.
 
-The last CI run that finished, for the previous landing, took 94 minutes of wall
-time (5637 s) on 8 cores, over the 90 minutes it should take. In the clean-clone
-run of 2026-12-20 the simulations' own run times added up to about 764 CPU
-minutes, of which the eight top runs took 439. It needs 8 cores, because the
-eight top runs alone take over 7 CPU hours. The two sign-off configurations now
-run side by side, and `signoff/cotter_core.toml` (DRC, LVS, extraction and four
-settle runs of the extracted core) adds about 15 CPU minutes. A CI run of this
-commit has not been timed here. A clean-clone run of an earlier state of it was
-stopped after its top runs, about 61 minutes in, when a testbench change it
-carried was found wrong.
+That rehearsal took 133 minutes (7997 s) of wall time on 8 cores, far over the 90 minutes
+CI should take. Its simulations' run times add up to about 1000 CPU minutes, of
+which the eight top runs took 575. The last CI run that landed took 110 minutes
+(6604 s). It needs 8 cores, because the eight top runs alone take over 8 CPU
+hours, and the sampling, comparator and memory benches follow them with about
+280 CPU minutes more.
 
 Three more targets run outside CI. `make layout` draws the core into
 `build/gds/`, `make plot` redraws `doc/sha_core_layout.png` from it, and
