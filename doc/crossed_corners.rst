@@ -113,7 +113,7 @@ layout is drawn yet. A figure in bold misses its limit.
 
 .. crossed table start
 
-The figures below were simulated until 2026-12-20 from the schematics, benches and rows of commit 0789629 (comparator, loops, noise, startup) and commit 89ba495 (settle).
+The figures below were simulated until 2026-12-21 from the schematics, benches and rows of commit 0789629 (comparator, loops, noise, startup) and commit 094262d (settle) and commit 39f33b9 (comparator).
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -183,13 +183,13 @@ The figures below were simulated until 2026-12-20 from the schematics, benches a
      - ff_slow_rc
    * - settle
      - at most 8 ns
-     - **11.55 miss**
-     - 7.875
-     - 5.072
-     - 5.729
-     - 5.376
-     - **9.916 miss**
-     - 3.981
+     - 3.903
+     - 4.51
+     - 4.052
+     - 3.949
+     - 4.019
+     - **8.818 miss**
+     - 3.471
    * - ota_pm
      - at least 60 deg
      - 79.5
@@ -273,62 +273,62 @@ The figures below were simulated until 2026-12-20 from the schematics, benches a
      - 193.1
    * - clock_order
      - at least 200 ps
-     - 348.3
-     - 354.6
-     - 310.9
-     - 286.1
-     - 328.5
-     - 400.2
-     - 218.4
+     - 331.4
+     - 344
+     - 309.3
+     - 282.7
+     - 323
+     - 398.3
+     - 233.4
    * - nonoverlap
      - at least 300 ps
-     - 622.1
-     - 731.3
-     - 659.9
-     - 612.8
-     - 628.4
-     - 903.6
-     - 415.6
+     - 623.7
+     - 733.8
+     - 662.1
+     - 614.8
+     - 631.8
+     - 906.6
+     - 419.6
    * - steer_lag
      - at least 100 ps
-     - 201.8
-     - 228.9
-     - 217.6
-     - 184.4
+     - 201.7
+     - 228.8
+     - 218
+     - 184.3
      - 209.4
      - 280.3
      - 116.9
    * - steer_lag_max
      - at most 300 ps
-     - 202
+     - 202.1
      - 229.1
-     - 218.5
+     - 218
      - 184.7
      - 210.3
-     - 280.9
+     - 280.8
      - 117.1
    * - cm_lead
      - at least 100 ps
-     - 213.5
-     - 229.8
-     - 197.6
+     - 213.2
+     - 229.6
+     - 197.5
      - 195.2
      - 193.1
-     - 292.5
+     - 292.3
      - 121.2
    * - cm_lead_max
      - at most 300 ps
      - 213.6
-     - 230
-     - 197.8
-     - 195.5
-     - 193.3
-     - 292.7
-     - 121.3
+     - 230.1
+     - 197.9
+     - 195.6
+     - 193.2
+     - 292.8
+     - 121.4
    * - comparator_sign
      - at most 0
      - **1 miss**
-     - **not measured**
+     - **2 miss**
      - **2 miss**
      - **3 miss**
      - **1 miss**
@@ -340,12 +340,12 @@ The figures below were simulated until 2026-12-20 from the schematics, benches a
 Misses
 ------
 
-Every crossing misses at least one row. settle and comparator_sign, which
-already miss at the locked corners and stand in ``signoff/pending``, miss here
-too, and the headroom rows x_window and swing_margin, met at every
-locked corner, miss at three crossings. The settle testbench was rerun at every
-crossing after the steering and cm drivers were widened and its hold timing was
-mended. The other testbenches were not rerun.
+Every crossing misses at least one row. comparator_sign, which already misses
+at the locked corners and stands in ``signoff/pending``, misses here too, and
+the headroom rows x_window and swing_margin, met at every locked corner, miss at
+three crossings. The settle testbench was rerun at every crossing with the
+testbenches' next stage at 0.8 V, and the comparator at ff_hot_low once its
+probe ran past both divider parities. The other testbenches were not rerun.
 
 Headroom of the OTA
    x_window misses at ff_hot_low (21.8 mV), tt_hot_high (46.6 mV) and
@@ -366,10 +366,10 @@ Headroom of the OTA
    alone moves with the bcs resistors is not traced.
 
 Hold settling
-   settle misses at ss_cold_typ (11.6 ns) and ss_fast_rc (9.9 ns) against
-   8 ns, as at ss_cold (12.6 ns) and ss_hot (13.1 ns). This is fault B6, whose
-   slow tail comes from the testbenches' next stage. The typical passives at
-   ss_cold_typ save only 1 ns against ss_cold.
+   With the next stage at 0.8 V the hold settles within 8 ns at every crossing
+   but ss_fast_rc (8.8 ns), where the slow transistors meet fast resistors and
+   vcm falls to 1.52 V. Before that change it missed at ss_cold_typ (11.6 ns)
+   and ss_fast_rc (9.9 ns), from the same slow next stage as fault B6.
 
 Clock edges
    Before the steering and cm drivers were widened, steer_lag_max missed at
@@ -391,15 +391,7 @@ Comparator
      -20.5 mV, so the steps were centred about 20 mV off the true balance. Only
      one of the ten decisions (-1.28 mV, decided above) had a small input, so
      its count of 1 says little.
-   - At ff_hot_low the testbench stopped with an ngspice error before any
-     decision. The clock divider started in the other parity there, so the
-     auto-zero opened at 216.5 and 236.5 ns and the strobes came at 206.3 and
-     226.3 ns (near 226 and 236 ns at the other crossings). The first run looks
-     for the auto-zero opening after 225 ns and ends at 240 ns, so the strobe
-     after 236.5 ns lies beyond its end and every later measure failed. The
-     row is not measured there.
-
-Rows that hold everywhere
-   The phase margins (ota_pm at least 78.7 deg, boost_n_pm at least 58.3 deg),
-   bias_startup and snr_estimate (65.2 dB at the lowest, at ss_fast_rc with the
-   small bcs capacitors and 85 C) are met at every crossing.
+   - At ff_hot_low the testbench first stopped with an ngspice error before
+     any decision, because the clock divider started in the other parity and
+     the probe ended before the strobe. The probe now runs to 250 ns, and the
+     rerun at commit 39f33b9 made 2 wrong decisions of 8.

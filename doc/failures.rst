@@ -353,14 +353,15 @@ The mended next stage keeps the 10 um switch and moves its reference, the level
 at which the stage freezes its sample, from 1.7 V to 0.8 V. The switch then has
 2.5 V of gate drive and less body effect, with the same gate load on next_a and
 next_b. 0.8 V keeps the frozen plate above ground while it follows the output
-until the input switch opens. The hold now settles in 3.95, 5.99, 4.49 and
-2.78 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim` of the settle
-testbench on the schematic).
+until the input switch opens. With the connect change below, the hold settles
+in 4.02, 6.17, 4.58 and 2.79 ns at tt, ss_hot, ss_cold and ff_cold (settle
+testbench on the schematic, CI rehearsal of 2026-12-21).
 
 With the lower reference the switch's channel holds more charge, and next_b's
 falling edge came 80 ps later at ff_cold, so clock_order fell from 218 to 173 ps
 there. The pull-downs of clock_gen's next-stage drivers are now 6 um instead of
-3 um, and clock_order is 311, 416, 343 and 238 ps at the four corners.
+3 um, and clock_order is 308, 410, 325 and 234 ps at the four corners in the
+same rehearsal.
 
 With the extracted core in every testbench, the summing switches opened about
 50 ps earlier than on the schematic, and clock_order read 195 ps at ff_cold

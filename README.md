@@ -147,8 +147,8 @@ which the eight top runs took 575. The last CI run that landed took 110 minutes
 hours, and the sampling, comparator and memory benches follow them with about
 280 CPU minutes more.
 
-Three more targets run outside CI. `make layout` draws the core into
-`build/gds/`, `make plot` redraws `doc/sha_core_layout.png` from it, and
+`make test` also draws the core and builds its merged extracted netlist
+(`make layout`, `make merged`). Two more targets run outside CI. `make plot` redraws `doc/sha_core_layout.png` from the drawn core, and
 `make crossed` runs the short testbenches at the crossed corners, two at a time
 (about 130 CPU minutes), and rewrites the table of the crossed-corner page in
 `doc/`.
