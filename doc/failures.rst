@@ -390,6 +390,25 @@ until the other channel's edge, and began resetting its capacitors at that edge
 while they were still on the output. Its input switches now open about 0.2 ns
 after its reference switches, as in a bottom-plate-sampled stage.
 
+Comparator with the equalizer back on three stages
+--------------------------------------------------
+
+The three-stage preamplifier above was tried again with an equalizer across all
+three stage outputs, closed from the last auto-zero release until samp falls,
+and with the last release moved to about 0.5 ns before next_a so that A and B
+are taken at the same point of their holds. It made 3 wrong decisions of 8 at
+tt and at ff_cold and 3, 2, 2 and 3 on the four mismatch samples, so it was not
+kept either. Every miss was a positive step of 0.4 to 0.75 mV decided below,
+a systematic offset of about +0.2 to +0.85 mV. These runs still had the next
+stage's slow reference switch, and the held outputs moved by 7 to 8.5 mV/ns at
+both compare points at tt, which through a gain of about 35 the latch sees as
+about 260 mV/ns. At ff_cold, where they moved about 2 mV/ns, the offset was
++0.85 mV all the same, so the later release also adds a static offset. The
+trial also made the comparator testbench's probe find its frame in either
+divider parity, which the crossing ff_hot_low needs. The testbench kept here
+now runs its probe to 250 ns, past both parities, instead. The comparator kept is the two-stage one with
+the equalizer. This is still open.
+
 Extracted core in every testbench
 ---------------------------------
 
