@@ -5,10 +5,10 @@
 * Input schedule, in ns, shared with top_post.py
 *   0 to 250     +FS, trim held at 32 in reset
 *   252 to 350   -FS
-*   352 to 1360  +FS; reset released at 400, calibration
-*   1362 to 1460 -FS, trimmed
-*   1470 on      49.21875 MHz full-scale sine, starting at its peak
-.param fs_level=0.5 t_sine=1470n f_in=49.21875e6 t_stop=2790n
+*   352 to 1300  +FS; reset released at 400, calibration, trimmed +FS after cal_done
+*   1302 to 1400 -FS, trimmed
+*   1410 on      49.21875 MHz full-scale sine, starting at its peak
+.param fs_level=0.5 t_sine=1410n f_in=49.21875e6 t_stop=2730n
 .csparam t_stop={t_stop} supply={vdd} logic_supply={dvdd}
 
 * Supplies, 100 ns ramp
@@ -18,8 +18,8 @@ vdvdd dvdd 0 pwl(0 0 100n {dvdd})
 * Input driver, 25 ohm per side around the vcm port
 bdiff vdiff 0 v = time < 250n ? {fs_level} : time < 252n ? {fs_level}*(251n-time)/1n :
 + time < 350n ? -{fs_level} : time < 352n ? {fs_level}*(time-351n)/1n :
-+ time < 1360n ? {fs_level} : time < 1362n ? {fs_level}*(1361n-time)/1n :
-+ time < 1460n ? -{fs_level} : time < {t_sine} ? {fs_level}*(time-1465n)/5n :
++ time < 1300n ? {fs_level} : time < 1302n ? {fs_level}*(1301n-time)/1n :
++ time < 1400n ? -{fs_level} : time < {t_sine} ? {fs_level}*(time-1405n)/5n :
 + {fs_level}*cos(2*pi*{f_in}*(time-{t_sine}))
 bdrvp drvp 0 v = v(vcm) + v(vdiff)/2
 bdrvn drvn 0 v = v(vcm) - v(vdiff)/2
@@ -70,8 +70,8 @@ tran 50p $&t_stop 0 0.2n uic
 rusage all
 
 * Average supply current over the sine record
-meas tran ivdd avg vvdd#branch from=1.5u to=2.78u
-meas tran idvdd avg vdvdd#branch from=1.5u to=2.78u
+meas tran ivdd avg vvdd#branch from=1.44u to=2.72u
+meas tran idvdd avg vdvdd#branch from=1.44u to=2.72u
 let i_vdd_ma = -ivdd*1e3
 let i_dvdd_ma = -idvdd*1e3
 let power_mw = i_vdd_ma*supply + i_dvdd_ma*logic_supply

@@ -16,13 +16,17 @@ RESET_RELEASE = 400e-9
 WINDOWS = {
     "untrimmed_pos": (190e-9, 250e-9, +FS_LEVEL),
     "untrimmed_neg": (290e-9, 350e-9, -FS_LEVEL),
-    "trimmed_pos": (1300e-9, 1360e-9, +FS_LEVEL),
-    "trimmed_neg": (1400e-9, 1460e-9, -FS_LEVEL),
+    "trimmed_neg": (1340e-9, 1400e-9, -FS_LEVEL),
 }
-SINE_FIRST_EDGE = 1500e-9
+SINE_FIRST_EDGE = 1440e-9
 RECORD = 128
 SIGNAL_BIN = 63
-CAL_DEADLINE = 1280e-9
+CAL_DEADLINE = 1240e-9
+TRIMMED_POS_END = 1300e-9
+
+# B samples the final code about 8 ns after cal_done and reaches the next stage
+# about 14 ns later, so the trimmed +FS window opens this long after cal_done.
+TRIM_SETTLED = 25e-9
 
 # Held value follows the next-stage edge by this much
 READ_DELAY = 0.4e-9
@@ -67,8 +71,9 @@ def main():
         raise SystemExit("top_post: cal_done never rose")
     t_done = data["time"][done[0]]
     if t_done > CAL_DEADLINE:
-        raise SystemExit(f"top_post: calibration ended at {t_done*1e9:.0f} ns, after the trimmed windows began")
+        raise SystemExit(f"top_post: calibration ended at {t_done*1e9:.0f} ns, too late for the trimmed +FS window")
     print(f"cal_cycles = {int(np.ceil((t_done - RESET_RELEASE) / 10e-9))}")
+    windows = dict(WINDOWS, trimmed_pos=(t_done + TRIM_SETTLED, TRIMMED_POS_END, +FS_LEVEL))
     print(f"final_code = {code_at(data, np.array([data['time'][-1]]), dvdd_half)[0]}")
 
     # Gain and offset of each channel, before and after trim
@@ -78,7 +83,7 @@ def main():
         for channel, edges, values in (("a", edges_a, held_a), ("b", edges_b, held_b)):
             for sign in ("pos", "neg"):
                 name = f"{stage}_{sign}"
-                means[channel, sign] = window_mean(edges, values, WINDOWS[name], data, f"{name} {channel}")
+                means[channel, sign] = window_mean(edges, values, windows[name], data, f"{name} {channel}")
         for channel in ("a", "b"):
             results[stage, channel] = held.gain_offset(
                 means[channel, "pos"], means[channel, "neg"], FS_LEVEL / 2, -FS_LEVEL / 2
@@ -109,7 +114,7 @@ def main():
 
     # Held output drift while the next stage samples (events at 9.0, 9.3 and 9.6 ns)
     vout = data["voutp"] - data["voutn"]
-    edge = edges_b[(edges_b > WINDOWS["trimmed_pos"][0]) & (edges_b < WINDOWS["trimmed_pos"][1])][0]
+    edge = edges_b[(edges_b > windows["trimmed_pos"][0]) & (edges_b < windows["trimmed_pos"][1])][0]
     at = [np.interp(edge + delay, data["time"], vout) for delay in (0.0, 0.3e-9, 0.6e-9)]
     print(f"hold_drift_93_mv = {(at[1] - at[0]) * 1e3:.4f}")
     print(f"hold_drift_96_mv = {(at[2] - at[0]) * 1e3:.4f}")
