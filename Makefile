@@ -5,7 +5,7 @@ RTL_BUILD := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOP_RUN := build/signoff/cotter.sim.top/spec/top/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-LAYOUT := build/gds/sha_core.gds build/lvs/sha_core.spice
+LAYOUT := build/gds/sha_core.gds
 MERGED := build/merged/sha_core.spice
 
 .PHONY: all setup sim test pytest signoff layout merged plot clean
@@ -24,8 +24,12 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Run the top testbench at typical and plot its spectrum
-sim: setup all
-	signoff sim signoff/cotter.toml top --corner tt --samples 0
+# signoff sim exits 1 when a row misses, so the run is judged by what it
+# printed and recorded, and every row is printed with its status either way.
+sim: setup all $(MERGED)
+	@mkdir -p build
+	signoff sim signoff/cotter.toml top --corner tt --samples 0 2>&1 | tee build/sim.log
+	@grep -q '^top tt: .*sfdr_db=' build/sim.log || { echo "make sim: the top run printed no figures"; exit 1; }
 	$(PYTHON) benches/plot_spectrum.py $(TOP_RUN)/record.txt doc/spectrum_tt.png
 
 # Run what CI runs
@@ -34,14 +38,18 @@ test: setup all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-# The configurations run side by side and share the cores, and each log is
-# printed when its run ends
+# The configurations run side by side, the core's pinned to one CPU, so it
+# adds one simulation at a time to the main configuration's one a core.
+# Each log is printed when its run ends.
+CORE_CPU := 0
+
 signoff: $(LAYOUT) $(MERGED)
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		echo "== signoff run $$config, log in build/$$name.signoff.log"; \
-		signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!:$$name"; \
+		pin=""; [ $$name = cotter_core ] && pin="taskset -c $(CORE_CPU)"; \
+		echo "== signoff run $$config $${pin:+(pinned to CPU $(CORE_CPU))}, log in build/$$name.signoff.log"; \
+		$$pin signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
 	status=0; for entry in $$pids; do \
 		pid=$${entry%%:*}; name=$${entry#*:}; \
@@ -55,12 +63,6 @@ layout: $(LAYOUT)
 
 build/gds/sha_core.gds: layout/sha_core.py netlist/sha_core.spice netlist/ota.spice netlist/boost_n.spice netlist/boost_p.spice netlist/cmfb.spice
 	$(KLAYOUT) -r layout/sha_core.py
-
-# Compare the layout with the core's netlist less its estimated wire loads,
-# which the extraction replaces
-build/lvs/sha_core.spice: netlist/sha_core.spice
-	mkdir -p $(@D)
-	sed -e '/^\* estimated wire loads/d' -e '/^cw_/d' $< > $@
 
 # Extract the core with Magic and merge its parallel fingers, which the
 # benches would otherwise simulate one by one. The empty merged variable

@@ -59,15 +59,4 @@ xbn snp snn gnp gnn vrefn vbn vbp vdd vss boost_n
 xbp spp spn gpp gpn vrefp vbn vbp vdd vss boost_p
 xcmfb outp outn ctl vcm vbp trka trka_b trkb trkb_b vdd vss cmfb
 
-* estimated wire loads
-cw_gp gp vss 20f
-cw_gn gn vss 20f
-cw_xp xp vss 20f
-cw_xn xn vss 20f
-cw_tap tap vss 15f
-cw_tan tan vss 15f
-cw_tbp tbp vss 15f
-cw_tbn tbn vss 15f
-cw_op outp vss 40f
-cw_on outn vss 40f
 .ends sha_core
