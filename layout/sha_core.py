@@ -1,218 +1,114 @@
 # sha_core layout
 import os
-import re
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "sha_core.gds")
-
-# Device sizes, as in netlist/: width and length in um, then fingers.
-# A capacitor is width and length.
-SIZES = {
-    "xcap": (25.8, 25.8), "xcan": (25.8, 25.8), "xcbp": (25.8, 25.8), "xcbn": (25.8, 25.8),
-    "xsn": (80, 0.6, 8), "xsp": (80, 0.5, 8),
-    "xcnp": (10, 0.6, 2), "xcpp": (10, 0.5, 2), "xcnn": (10, 0.6, 2), "xcpn": (10, 0.5, 2),
-    "xtanp": (100, 0.6, 10), "xtapp": (100, 0.5, 10), "xtann": (100, 0.6, 10), "xtapn": (100, 0.5, 10),
-    "xtbnp": (100, 0.6, 10), "xtbpp": (100, 0.5, 10), "xtbnn": (100, 0.6, 10), "xtbpn": (100, 0.5, 10),
-    "xuanp": (50, 0.6, 5), "xuapp": (50, 0.5, 5), "xuann": (50, 0.6, 5), "xuapn": (50, 0.5, 5),
-    "xubnp": (50, 0.6, 5), "xubpp": (50, 0.5, 5), "xubnn": (50, 0.6, 5), "xubpn": (50, 0.5, 5),
-    "xoanp": (50, 0.6, 5), "xoapp": (50, 0.5, 5), "xoann": (50, 0.6, 5), "xoapn": (50, 0.5, 5),
-    "xobnp": (50, 0.6, 5), "xobpp": (50, 0.5, 5), "xobnn": (50, 0.6, 5), "xobpn": (50, 0.5, 5),
-    "xota.xtail": (480, 1, 46),
-    "xota.xinp": (180, 0.5, 18), "xota.xinn": (180, 0.5, 18),
-    "xota.xcasnn": (450, 0.6, 44), "xota.xcasnp": (450, 0.6, 44),
-    "xota.xcaspn": (300, 0.5, 30), "xota.xcaspp": (300, 0.5, 30),
-    "xota.xloadn": (285, 0.5, 38), "xota.xloadp": (285, 0.5, 38),
-    "xbn.xrefsrc": (10, 0.5, 2), "xbn.xreffol": (20, 1, 2),
-    "xbn.xsrcp": (10, 0.5, 2), "xbn.xfolp": (20, 1, 2), "xbn.xtailp": (28, 1, 4),
-    "xbn.xinsp": (20, 1, 2), "xbn.xinrp": (20, 1, 2), "xbn.xmdp": (6, 0.5, 1), "xbn.xmop": (6, 0.5, 1),
-    "xbn.xsrcn": (10, 0.5, 2), "xbn.xfoln": (20, 1, 2), "xbn.xtailn": (28, 1, 4),
-    "xbn.xinsn": (20, 1, 2), "xbn.xinrn": (20, 1, 2), "xbn.xmdn": (6, 0.5, 1), "xbn.xmon": (6, 0.5, 1),
-    "xbp.xrefsnk": (8, 1, 1), "xbp.xreffol": (20, 1, 2),
-    "xbp.xsnkp": (8, 1, 1), "xbp.xfolp": (20, 1, 2), "xbp.xtailp": (35, 0.5, 4),
-    "xbp.xinsp": (20, 0.5, 2), "xbp.xinrp": (20, 0.5, 2), "xbp.xmdp": (4, 1, 1), "xbp.xmop": (4, 1, 1),
-    "xbp.xsnkn": (8, 1, 1), "xbp.xfoln": (20, 1, 2), "xbp.xtailn": (35, 0.5, 4),
-    "xbp.xinsn": (20, 0.5, 2), "xbp.xinrn": (20, 0.5, 2), "xbp.xmdn": (4, 1, 1), "xbp.xmon": (4, 1, 1),
-    "xcmfb.xccp": (8.2, 8.2), "xcmfb.xccn": (8.2, 8.2),
-    "xcmfb.xcr1p": (8.2, 8.2), "xcmfb.xcr1n": (8.2, 8.2), "xcmfb.xcr2p": (8.2, 8.2), "xcmfb.xcr2n": (8.2, 8.2),
-}
-CMFB_N = (1, 0.6, 1)
-CMFB_P = (2, 0.5, 1)
-for bank in "12":
-    for side in "pn":
-        for role in ("rt", "rb", "ct", "cb"):
-            SIZES[f"xcmfb.xn{role}{bank}{side}"] = CMFB_N
-            SIZES[f"xcmfb.xp{role}{bank}{side}"] = CMFB_P
-
-# Placement, bottom row first, with the OTA's input pair next to the switches
-# to keep xp and xn short. A row is (left, middle, right): the right list is
-# drawn as the mirror image of the left one about x = 0, and ":k" takes part
-# k of a device split into equal parts.
-ROWS = [
-    (["xbp.xsnkp", "xbp.xfolp", "xbp.xtailp", "xbp.xinsp", "xbp.xinrp", "xbp.xmdp", "xbp.xmop"],
-     ["xbp.xrefsnk", "xbp.xreffol"],
-     ["xbp.xsnkn", "xbp.xfoln", "xbp.xtailn", "xbp.xinsn", "xbp.xinrn", "xbp.xmdn", "xbp.xmon"]),
-    (["xbn.xsrcp", "xbn.xfolp", "xbn.xtailp", "xbn.xinsp", "xbn.xinrp", "xbn.xmdp", "xbn.xmop"],
-     ["xbn.xrefsrc", "xbn.xreffol"],
-     ["xbn.xsrcn", "xbn.xfoln", "xbn.xtailn", "xbn.xinsn", "xbn.xinrn", "xbn.xmdn", "xbn.xmon"]),
-    (["xota.xloadp"],
-     ["xota.xcaspp:1", "xota.xcaspn:1", "xota.xcaspn:2", "xota.xcaspp:2"],
-     ["xota.xloadn"]),
-    ([], ["xota.xcasnp:1", "xota.xcasnn:1", "xota.xcasnn:2", "xota.xcasnp:2"], []),
-    (["xota.xtail:1"],
-     ["xota.xinp:1", "xota.xinn:1", "xota.xinn:2", "xota.xinp:2"],
-     ["xota.xtail:2"]),
-    ([f"xcmfb.x{k}{role}1{side}" for side in "pn" for role in ("rt", "rb", "ct", "cb") for k in "np"],
-     [],
-     [f"xcmfb.x{k}{role}2{side}" for side in "pn" for role in ("rt", "rb", "ct", "cb") for k in "np"]),
-    (["xuanp", "xuapp", "xuann", "xuapn", "xoanp", "xoapp", "xoann", "xoapn"],
-     [],
-     ["xubnp", "xubpp", "xubnn", "xubpn", "xobnp", "xobpp", "xobnn", "xobpn"]),
-    (["xtanp", "xtapp", "xtann", "xtapn"],
-     ["xcpp", "xcnp", "xsn", "xsp", "xcnn", "xcpn"],
-     ["xtbnp", "xtbpp", "xtbnn", "xtbpn"]),
-]
-
-# Capacitor array above the rows, columns left to right, rows bottom up.
-# Channel A's and B's capacitors sit on the diagonals, so both share one
-# centroid, and each is the mirror image of the other's polarity.
-ARRAY = [
-    ["dummy", "dummy", "dummy", "dummy"],
-    ["dummy", "xcbn", "xcan", "dummy"],
-    ["dummy", "xcap", "xcbp", "dummy"],
-    ["dummy", "dummy", "dummy", "dummy"],
-]
-CMFB_CAPS = (["xcmfb.xccp", "xcmfb.xcr1p", "xcmfb.xcr1n"],
-             ["xcmfb.xccn", "xcmfb.xcr2p", "xcmfb.xcr2n"])
-
-# Differential nets kept apart in every channel, besides the A and B pairs
-# that the mirrored placement gives
-DIFFERENTIAL = [("outp", "outn"), ("xp", "xn"), ("gp", "gn")]
-
-# Geometry, um
-GAP = 4.0            # between the active areas of neighbouring devices
-TRACK = 0.8          # track and trunk pitch
-WIRE = 0.4           # width of stubs, tracks and trunks
-ARRAY_GAP = 6.0      # between Metal5 plates of the array
-ROW_SPACE = 3.5      # from a channel's last track to the next row's tap
-
-# Layers
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "Metal3.pin": (30, 2),
-}
-VIA_BELOW = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
-             "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5")}
+PITCH, GAP, CORRIDOR = 0.8, 4.0, 10.0
+LAYERS = dict(Activ=(1, 0), GatPoly=(5, 0), Cont=(6, 0), pSD=(14, 0), NWell=(31, 0), ThickGateOx=(44, 0),
+              Metal1=(8, 0), Via1=(19, 0), Metal2=(10, 0), Via2=(29, 0), Metal3=(30, 0), Via3=(49, 0),
+              Metal4=(50, 0), Via4=(66, 0), Metal5=(67, 0), TopVia1=(125, 0), TopMetal1=(126, 0), Pin=(30, 2))
 
 
-# Read the netlist and flatten sha_core
-def read_subcircuits():
-    subcircuits = {}
-    for name in ("sha_core", "ota", "boost_n", "boost_p", "cmfb"):
-        text = open(os.path.join(ROOT, "netlist", name + ".spice")).read()
-        text = re.sub(r"\n\+", " ", text)
-        current = None
-        for line in text.splitlines():
-            line = line.split(";")[0].strip().lower()
-            if not line or line.startswith("*"):
-                continue
-            words = line.split()
-            if words[0] == ".subckt":
-                current = subcircuits[words[1]] = {"ports": words[2:], "items": []}
-            elif words[0] == ".ends":
-                current = None
-            elif current is not None:
-                nets = [word for word in words[1:] if "=" not in word]
-                values = dict(word.split("=") for word in words[1:] if "=" in word)
-                current["items"].append((words[0], nets[:-1], nets[-1], values))
-    return subcircuits
+# Read one subcircuit
+def subcircuit(name):
+    text = open(os.path.join(ROOT, "netlist", name + ".spice")).read().replace("\n+", " ")
+    ports, devices = [], []
+    for line in text.lower().splitlines():
+        words = line.split(";")[0].split()
+        if words[:2] == [".subckt", name]:
+            ports = words[2:]
+        elif ports and words and words[0].startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            devices.append((words[0], nets[:-1], nets[-1], dict(word.split("=") for word in words if "=" in word)))
+    return ports, devices
 
 
-def flatten(subcircuits, name, prefix, mapping, devices):
-    for instance, nets, model, values in subcircuits[name]["items"]:
-        nets = [mapping.get(net, prefix + net) for net in nets]
-        if model in subcircuits:
-            inner = dict(zip(subcircuits[model]["ports"], nets))
-            flatten(subcircuits, model, prefix + instance + ".", inner, devices)
-        elif model in ("sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim"):
-            devices[prefix + instance] = (model, nets, values)
-
-
-def microns(value):
-    return float(value.rstrip("u"))
-
-
-subcircuits = read_subcircuits()
-PORTS = subcircuits["sha_core"]["ports"]
+# Expand the OTA, boosters and CMFB into sha_core's nets
+PORTS, instances = subcircuit("sha_core")
 DEVICES = {}
-flatten(subcircuits, "sha_core", "", {port: port for port in PORTS}, DEVICES)
-
-# Check the size table against the netlist
-for name, (model, nets, values) in DEVICES.items():
-    if name not in SIZES:
-        raise SystemExit(f"{name} is in the netlist but not in the size table")
-    size = SIZES[name]
-    drawn = (microns(values["w"]), microns(values["l"]))
-    if abs(size[0] - drawn[0]) > 1e-6 or abs(size[1] - drawn[1]) > 1e-6:
-        raise SystemExit(f"{name}: the table has {size[:2]}, the netlist {drawn}")
+for name, nets, model, values in instances:
+    if model not in ("ota", "boost_n", "boost_p", "cmfb"):
+        DEVICES[name] = (model, nets, values)
+        continue
+    ports, inner = subcircuit(model)
+    for part, part_nets, part_model, part_values in inner:
+        mapping = dict(zip(ports, nets))
+        DEVICES[f"{name}.{part}"] = (part_model, [mapping.get(net, f"{name}_{net}") for net in part_nets], part_values)
 print(f"sha_core: {len(DEVICES)} devices read from netlist/")
 
-# Pair each net with its mirror image
-partner = {}
-first = set()
+# Fingers not set by ng or 10 um each; 44 cascode fingers split evenly
+FINGERS = {"xcnp": 2, "xcpp": 2, "xcnn": 2, "xcpn": 2, "xota.xcasnn": 44, "xota.xcasnp": 44, "xbn.xrefsrc": 2,
+           "xbn.xsrcp": 2, "xbn.xsrcn": 2, "xbn.xtailp": 4, "xbn.xtailn": 4, "xbp.xtailp": 4, "xbp.xtailn": 4}
+
+# Images of the left half's nets; any other net is its own image
+LEFT = "tap tbn bap bbn sta sta_b suma suma_b trkb trkb_b xcmfb_t1p xcmfb_b1p xcmfb_t1n xcmfb_b1n".split()
+RIGHT = "tbp tan bbp ban stb stb_b sumb sumb_b trka trka_b xcmfb_t2p xcmfb_b2p xcmfb_t2n xcmfb_b2n".split()
+MIRROR = dict(zip(LEFT + RIGHT, RIGHT + LEFT))
+
+# Rows bottom up: the half's first x and devices, then the axis devices
+# either side of the corridor. Boosters and banks go in netlist order.
+def group(prefix, end):
+    return [name for name in DEVICES if name.startswith(prefix) and name.endswith(end) and ".xref" not in name]
 
 
-def pair(a, b):
-    if a != b and a not in partner and b not in partner:
-        partner[a], partner[b] = b, a
-        first.add(a)
+ROWS = [
+    ("bp", 0, [], CORRIDOR, group("xbp.", "p") + ["xbp.xrefsnk"], group("xbp.", "n") + ["xbp.xreffol"]),
+    ("bn", 0, [], CORRIDOR, group("xbn.", "p") + ["xbn.xrefsrc"], group("xbn.", "n") + ["xbn.xreffol"]),
+    ("cp", -18.0, group("xcmfb.xp", "1p") + group("xcmfb.xp", "1n"), 0, [], []),
+    ("cn", -18.0, group("xcmfb.xn", "1p") + group("xcmfb.xn", "1n"), 0, [], []),
+    ("load", 0, [], CORRIDOR, ["xota.xcaspn", "xota.xcaspp", "xota.xloadp"], ["xota.xcaspn", "xota.xcaspp", "xota.xloadn"]),
+    ("casn", 0, [], CORRIDOR, ["xota.xcasnn", "xota.xcasnp"], ["xota.xcasnn", "xota.xcasnp"]),
+    ("in", 0, [], CORRIDOR, ["xota.xinn", "xota.xinp", "xota.xtail"], ["xota.xinn", "xota.xinp", "xota.xtail"]),
+    ("sum", -14.0, ["xuapp", "xuanp", "xubnn", "xubpn", "xoanp", "xoapp", "xobnn", "xobpn"], 0, [], []),
+    ("steer", -35.5, ["xtapp", "xtanp", "xtbnn", "xtbpn"], 2.0, ["xcnp", "xcpp", "xsn", "xsp"],
+     ["xcnn", "xcpn", "xsn", "xsp"]),
+]
+HALF_CHANNELS = {row[0] for row in ROWS if row[2]}
 
+# Tracks above each row, bottom up. X:net is where that clock crosses the
+# axis; A's clocks lie below the middle of a band and B's above it.
+SUM_BAND = ("vss X:sumb X:sumb_b X:trka X:trka_b vss suma suma_b vss trkb trkb_b vss trka_b trka vss sumb_b sumb "
+            "vss X:trkb_b X:trkb X:suma_b X:suma vss")
+STEER_BAND = "vss X:stb X:stb_b vss sta sta_b vss stb_b stb vss X:sta_b X:sta vss"
+BANK_NETS = "vss outp vss outn vss ctl vss xcmfb_t1p xcmfb_b1p xcmfb_t1n xcmfb_b1n vss"
+CHANNELS = {
+    "bp": "vss vdd vbn vbp vrefp xbp_lsr xbp_lsp xbp_lsn xbp_tlp xbp_tln xbp_mirp xbp_mirn vss spp spn gpp gpn vss",
+    "bn": "vss vdd vbn vbp vrefn xbn_lsr xbn_lsp xbn_lsn xbn_tlp xbn_tln xbn_mirp xbn_mirn vss snp snn gnp gnn vss",
+    "cp": f"vss vdd vcm vbp {BANK_NETS} trka_b trkb_b vss",
+    "cn": f"vss vcm vbp {BANK_NETS} trka trkb vss",
+    "load": "vss vdd spp spn gpp gpn vss ctl vss outn vss outp vss",
+    "casn": "vss snp snn gnp gnn vss outn vss outp vss",
+    "in": "vss vbn xota_tail snp snn vss xn vss xp vss",
+    "sum": f"vss vdd vss outn vss outp vss xn vss xp {SUM_BAND} tbn vss tap vss bbn vss bap vss",
+    "steer": f"vss vdd samp samp_b vss cm cm_b vcmx vss gn vss gp {STEER_BAND} tbn vss tap vss",
+}
+CROSSINGS = {"steer": [("sta", "stb"), ("sta_b", "stb_b")],
+             "sum": [("suma", "sumb"), ("suma_b", "sumb_b"), ("trkb", "trka"), ("trkb_b", "trka_b")]}
 
-for a, b in DIFFERENTIAL:
-    pair(a, b)
-for left, middle, right in ROWS:
-    for a_name, b_name in zip(left, right):
-        for a, b in zip(DEVICES[a_name.split(":")[0]][1], DEVICES[b_name.split(":")[0]][1]):
-            pair(a, b)
-for names in ARRAY:
-    for a, b in zip(DEVICES.get(names[1], ("", []))[1], DEVICES.get(names[2], ("", []))[1]):
-        pair(a, b)
-for a_name, b_name in zip(*CMFB_CAPS):
-    for a, b in zip(DEVICES[a_name][1], DEVICES[b_name][1]):
-        pair(a, b)
-
-
-# Order nets as the A members, the unpaired, then the B members mirrored
-def ordered(nets):
-    firsts = sorted(net for net in nets if net in first)
-    seconds = [partner[net] for net in reversed(firsts) if partner[net] in nets]
-    plain = sorted(net for net in nets if net not in firsts and net not in seconds)
-    return firsts + plain + seconds
-
+# Metal4 trunks: net, x, channels, then optionally a pad's y and a ceiling
+HALF_TRUNKS = [(f"xcmfb_{net}", -59.2 - 0.8 * k, "cn cp") for k, net in enumerate(["t1p", "b1p", "t1n", "b1n"])] + [
+    ("trka", -92.0, "sum cn"), ("trka_b", -92.8, "sum cp"), ("trkb_b", -93.6, "sum cp"), ("trkb", -94.4, "sum cn"),
+    ("vcm", -95.2, "cn cp"), ("vbp", -96.0, "bn bp cn cp"), ("vss", -96.8, " ".join(CHANNELS)),
+    ("vdd", -97.6, " ".join(CHANNELS))]
+TOP_TRUNKS = [("snp", -10.8, "in casn bn"), ("snn", 10.8, "in casn bn"), ("gnp", -11.6, "casn bn"),
+              ("gnn", 11.6, "casn bn"), ("spp", -12.4, "load bp"), ("spn", 12.4, "load bp"), ("gpp", -13.2, "load bp"),
+              ("gpn", 13.2, "load bp"), ("vbn", -14.0, "in bn bp"), ("vbn", 14.0, "in bn bp")]
 
 layout = pya.Layout()
 layout.dbu = 0.001
-top = target = layout.create_cell("sha_core")
+top, half = layout.create_cell("sha_core"), layout.create_cell("sha_core_half")
 index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def box(layer, x0, y0, x1, y1):
-    target.shapes(index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def via(name, x, y):
-    lower, upper = VIA_BELOW[name]
-    box(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(lower, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    box(upper, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-
-
-# Load each PCell variant once
 pcells = {}
+
+
+def box(cell, layer, x0, y0, x1, y1, half_width=0.0):
+    cell.shapes(index[layer]).insert(pya.DBox(min(x0, x1) - half_width, min(y0, y1) - half_width,
+                                              max(x0, x1) + half_width, max(y0, y1) + half_width))
+
+
+def via(cell, level, x, y):
+    box(cell, f"Via{level}", x, y, x, y, 0.095)
 
 
 def pcell(kind, params):
@@ -222,44 +118,23 @@ def pcell(kind, params):
     return pcells[key]
 
 
-def transistor_cell(name, parts):
-    model = DEVICES[name][0]
-    width, length, fingers = SIZES[name]
-    fingers //= parts
-    finger = round(width / parts / fingers / 0.005) * 0.005
-    kind = "pmosHV" if model == "sg13_hv_pmos" else "nmosHV"
-    cell = pcell(kind, {"w": f"{finger * fingers:.3f}u", "l": f"{length}u", "ng": str(fingers)})
-    stripes = sorted({round(shape.dbbox().center().x, 3)
-                      for shape in cell.each_shape(layout.layer(8, 0))})
-    return cell, finger, stripes, cell.dbbox_per_layer(layout.layer(1, 0)).right
-
-
-# Stubs are vertical wires from a terminal to its net's track in a channel:
-# Metal2 from a transistor, Metal4 from a capacitor.
-class Stub:
-    def __init__(self, x, y, net, layer):
-        self.x, self.y, self.net, self.layer = x, y, net, layer
-
-
-# Draw a transistor with its active area from origin, mirrored about origin
-# for channel B. The source strap leaves at x = -1.2 and the body tap at
-# -2.0, the drain strap at the right edge + 0.8, the gate from its middle.
-def transistor(stubs, name, parts, origin, y0, mirror):
+# Draw a transistor from x0 towards sign, mirrored when leftwards, with
+# its source, body, drain and gate stubs; return its height and width
+def transistor(cell, stubs, name, parts, x0, y0, sign):
     model, (drain, gate, source, body), values = DEVICES[name]
-    cell, height, stripes, right = transistor_cell(name, parts)
-    length = SIZES[name][1]
-    sign = -1 if mirror else 1
+    width, length = float(values["w"].rstrip("u")), float(values["l"].rstrip("u"))
+    count = (FINGERS.get(name) or int(values.get("ng", 0)) or max(1, round(width / 10))) // parts
+    height = round(width / parts / count / 0.005) * 0.005
+    device = pcell(model[-4:] + "HV", {"w": f"{height * count:.3f}u", "l": values["l"], "ng": str(count)})
+    stripes = sorted({round(shape.dbbox().center().x, 3) for shape in device.each_shape(index["Metal1"])})
+    right = device.dbbox_per_layer(index["Activ"]).right
+    mirror = pya.DTrans.M90 if sign < 0 else pya.DTrans.R0
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(mirror, x0, y0)))
 
-    def at(x):
-        return origin + sign * x
+    def shape(layer, xa, ya, xb, yb):
+        box(cell, layer, x0 + sign * xa, y0 + ya, x0 + sign * xb, y0 + yb)
 
-    def shape(layer, x0, ya, x1, yb):
-        box(layer, at(x0), y0 + ya, at(x1), y0 + yb)
-
-    target.insert(pya.DCellInstArray(cell.cell_index(),
-                                     pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, origin, y0)))
-
-    # Source and drain straps
+    # Strap sources and drains
     strap = 0.3 if height < 2.5 else 0.8
     for net, chosen, level, end in ((source, stripes[0::2], 0.1 + strap / 2, -1.2),
                                     (drain, stripes[1::2], height - 0.1 - strap / 2, right + 0.8)):
@@ -267,241 +142,177 @@ def transistor(stubs, name, parts, origin, y0, mirror):
         for x in chosen:
             shape("Metal1", x - 0.105, level - 0.145, x + 0.105, level + 0.145)
             shape("Via1", x - 0.095, level - 0.095, x + 0.095, level + 0.095)
-        stubs.append(Stub(at(end), y0 + level, net, "Metal2"))
+        stubs.append((cell, x0 + sign * end, y0 + level, net, "Metal2"))
 
-    # Gate bar
+    # Join the gates
     gates = [(stripes[k] + stripes[k + 1]) / 2 for k in range(len(stripes) - 1)]
+    middle = gates[len(gates) // 2]
     shape("GatPoly", gates[0] - length / 2, height + 0.18, gates[-1] + length / 2, height + 0.56)
     shape("Metal1", gates[0] - 0.15, height + 0.22, gates[-1] + 0.15, height + 0.52)
     for x in gates:
         shape("Cont", x - 0.08, height + 0.29, x + 0.08, height + 0.45)
-    middle = gates[len(gates) // 2]
     shape("Via1", middle - 0.095, height + 0.275, middle + 0.095, height + 0.465)
-    stubs.append(Stub(at(middle), y0 + height + 0.37, gate, "Metal2"))
+    stubs.append((cell, x0 + sign * middle, y0 + height + 0.37, gate, "Metal2"))
 
-    # Body tap
+    # Tap the body
     shape("Activ", -0.3, -1.35, right + 0.3, -0.85)
     shape("Metal1", -2.2, -1.35, right + 0.3, -0.85)
-    x = 0.0
-    while x + 0.16 <= right:
-        shape("Cont", x, -1.18, x + 0.16, -1.02)
-        x += 0.4
+    for k in range(int((right - 0.16) / 0.4 + 1e-6) + 1):
+        shape("Cont", 0.4 * k, -1.18, 0.4 * k + 0.16, -1.02)
     shape("Via1", -2.095, -1.195, -1.905, -1.005)
-    stubs.append(Stub(at(-2.0), y0 - 1.1, body, "Metal2"))
-    if model == "sg13_hv_pmos":
+    stubs.append((cell, x0 - sign * 2.0, y0 - 1.1, body, "Metal2"))
+    if model.endswith("pmos"):
         shape("NWell", -0.92, -1.97, right + 0.92, height + 0.62)
     else:
         shape("pSD", -0.33, -1.38, right + 0.33, -0.82)
-    return height
+    return height + 0.56, right
 
 
-def part_of(entry):
-    name = entry.split(":")[0]
-    parts = sum(1 for row in ROWS for side in row for other in side if other.split(":")[0] == name)
-    return name, parts
-
-
-# Draw each row in a cell of its own, the active areas from y = 0
-print("placing transistor rows")
-rows = []
-for number, (left, middle, right) in enumerate(ROWS):
-    if [SIZES[name.split(":")[0]] for name in left] != [SIZES[name.split(":")[0]] for name in right]:
-        raise SystemExit(f"mirrored lists differ in size: {left} {right}")
-    target = layout.create_cell(f"row{number}")
-    widths = {entry: transistor_cell(*part_of(entry))[3] for entry in left + middle + right}
-    middle_width = sum(widths[entry] + GAP for entry in middle) - GAP if middle else -GAP
-    stubs = []
-    heights = []
-    x = -middle_width / 2
-    for entry in middle:
-        heights.append(transistor(stubs, *part_of(entry), x, 0.0, False))
-        x += widths[entry] + GAP
-    x = -middle_width / 2 - GAP
-    for entry, mirrored in zip(left, right):
-        origin = x - widths[entry]
-        heights.append(transistor(stubs, *part_of(entry), origin, 0.0, False))
-        heights.append(transistor(stubs, *part_of(mirrored), -origin, 0.0, True))
-        x = origin - GAP
-    box("ThickGateOx", x + GAP - 3.0, -2.5, -x - GAP + 3.0, max(heights) + 1.0)
-    rows.append((target, stubs, max(heights)))
-
-# Draw the capacitor array and the CMFB capacitors in a cell of their own
-print("placing capacitors")
-target = capacitors = layout.create_cell("capacitors")
-unit = SIZES["xcap"][0] + 1.2
-pitch = unit + ARRAY_GAP
-array_left = -(4 * unit + 3 * ARRAY_GAP) / 2
-array_bottom = 0.0
-cap_stubs = []
-plates = {}
-for row, names in enumerate(ARRAY):
-    for column, name in enumerate(names):
-        x = array_left + column * pitch
-        y = array_bottom + row * pitch
-        width, length = SIZES["xcap"]
-        cell = pcell("cmim", {"w": f"{width}u", "l": f"{length}u"})
-        target.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x + 0.6, y + 0.6)))
-        plates[row, column] = (x, y, x + unit, y + unit)
-
-
-# Connect a capacitor's top plate through TopMetal1 to a Metal5 island at
-# (x, y) beside it, and both plates down to Metal4 stubs. The TopMetal1 arm
-# starts 2 um inside the plate because the PCell's TopMetal1 stops 0.3 um
-# short of the MIM edge on these sizes, and an arm from the edge left a
+# Draw a MIM capacitor with its top plate led out to a Metal5 island. The
+# TopMetal1 arm starts 2 um inside the plate because the PCell's TopMetal1
+# stops 0.3 um short of the MIM edge, and an arm from the edge left a
 # notch (TM1.b, MIM.e).
-def top_plate_island(net, plate_edge, x, y, stubs):
-    box("TopMetal1", plate_edge, y - 1.0, x + (1.0 if x > plate_edge else -1.0), y + 1.0)
-    box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    box("Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
-    box("Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    stubs.append(Stub(x, y, net, "Metal4"))
+def capacitor(cell, name, x0, y0, outward, island=1.5, inset=1.5):
+    model, (top_net, bottom_net), values = DEVICES[name]
+    size = float(values["w"].rstrip("u")) + 1.2
+    cell.insert(pya.DCellInstArray(pcell("cmim", {"w": values["w"], "l": values["l"]}).cell_index(),
+                                   pya.DTrans(x0 + 0.6, y0 + 0.6)))
+    edge, middle = x0 + size * (outward > 0), y0 + size / 2
+    x = edge + outward * island
+    box(cell, "TopMetal1", edge - outward * 2.0, middle - 1.0, x + outward * 1.0, middle + 1.0)
+    box(cell, "TopVia1", x - 0.21, middle - 0.21, x + 0.21, middle + 0.21)
+    box(cell, "Metal5", x - 0.5, middle - 0.5, x + 0.5, middle + 0.5)
+    via(cell, 4, x, middle)
+    via(cell, 4, edge - outward * inset, middle)
+    return [(cell, x, middle, top_net, "Metal4"), (cell, edge - outward * inset, middle, bottom_net, "Metal4")]
 
 
-def bottom_plate_via(net, x, y, stubs):
-    box("Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    stubs.append(Stub(x, y, net, "Metal4"))
-
-
-# Active units: the upper one of a column reaches its island nearer the
-# plate, so the lower one's TopMetal1 passes over the upper one's stub.
-for row in (1, 2):
-    for column in (1, 2):
-        name = ARRAY[row][column]
-        model, (top_net, bottom_net), values = DEVICES[name]
-        x0, y, x1, y1 = plates[row, column]
-        outward = -1 if column == 1 else 1
-        edge = x0 if column == 1 else x1
-        island = 1.5 if row == 2 else 3.8
-        middle = (y + y1) / 2
-        top_plate_island(top_net, edge - outward * 2.0, edge + outward * island, middle, cap_stubs)
-        inset = 1.0 if row == 1 else 2.5
-        bottom_plate_via(bottom_net, edge - outward * inset, middle, cap_stubs)
-
-# Dummy ring: plates bridged in Metal5 and TopMetal1, shorted once, tied to vss
-ring = [(row, column) for row in range(4) for column in range(4) if ARRAY[row][column] == "dummy"]
-for (row, column) in ring:
-    for (other_row, other_column) in ((row + 1, column), (row, column + 1)):
-        if (other_row, other_column) not in ring:
-            continue
-        a = plates[row, column]
-        b = plates[other_row, other_column]
-        if other_row > row:
-            x = (a[0] + a[2]) / 2
-            box("Metal5", x - 1.5, a[3] - 0.5, x + 1.5, b[1] + 0.5)
-            box("TopMetal1", x - 1.5, a[3] - 1.0, x + 1.5, b[1] + 1.0)
-        else:
-            y = (a[1] + a[3]) / 2
-            box("Metal5", a[2] - 0.5, y - 1.5, b[0] + 0.5, y + 1.5)
-            box("TopMetal1", a[2] - 1.0, y - 1.5, b[0] + 1.0, y + 1.5)
-a = plates[0, 0]
-x = a[2] + ARRAY_GAP / 2
-box("TopVia1", x - 0.21, (a[1] + a[3]) / 2 - 0.21, x + 0.21, (a[1] + a[3]) / 2 + 0.21)
-bottom_plate_via("vss", (a[0] + a[2]) / 2, (a[1] + a[3]) / 2, cap_stubs)
-
-# CMFB capacitors in one line on each side of the array, mirrored
-small = SIZES["xcmfb.xccp"][0] + 1.2
-for left_name, right_name in zip(*CMFB_CAPS):
-    k = CMFB_CAPS[0].index(left_name)
-    x_right_edge = array_left - ARRAY_GAP - k * (small + ARRAY_GAP)
-    for name, sign in ((left_name, 1), (right_name, -1)):
-        model, (top_net, bottom_net), values = DEVICES[name]
-        width, length = SIZES[name]
-        x0 = sign * (x_right_edge - small)
-        x1 = sign * x_right_edge
-        left_edge = min(x0, x1)
-        cell = pcell("cmim", {"w": f"{width}u", "l": f"{length}u"})
-        target.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(left_edge + 0.6, array_bottom + 0.6)))
-        middle = array_bottom + small / 2
-        top_plate_island(top_net, x1 - sign * 2.0, x1 + sign * 1.5, middle, cap_stubs)
-        bottom_plate_via(bottom_net, x1 - sign * 1.5, middle, cap_stubs)
-
-# Give every net that reaches more than one channel a Metal4 trunk in the
-# spine at x = 0, in pairs about it so that A and B see equal lengths
-print("routing")
-target = top
-reach = {}
-for number, (cell, stubs, height) in enumerate(rows):
-    for net in {stub.net for stub in stubs + (cap_stubs if cell is rows[-1][0] else [])}:
-        reach.setdefault(net, []).append(number)
-shared = ordered({net for net, numbers in reach.items() if len(numbers) > 1})
-trunks = {net: (k - (len(shared) - 1) / 2) * TRACK for k, net in enumerate(shared)}
-spine = max(abs(x) for x in trunks.values()) + TRACK
-for stub in cap_stubs:
-    if abs(stub.x) < spine:
-        raise SystemExit(f"a capacitor stub of {stub.net} falls in the spine")
-
-
-# Give the two nets of a pair one track where their wires do not overlap,
-# else neighbouring tracks, with another net between differential ones
-def slots_for(stubs):
-    xs = {}
-    for stub in stubs:
-        xs.setdefault(stub.net, []).append(stub.x)
-    for net in xs:
-        if net in trunks:
-            xs[net].append(trunks[net])
-    plain = [net for net in ordered(set(xs)) if net not in partner or partner[net] not in xs]
-    slots = []
-    for net in sorted(net for net in xs if net in first and partner[net] in xs):
-        other = partner[net]
-        if max(xs[net]) + 1.0 < min(xs[other]) or max(xs[other]) + 1.0 < min(xs[net]):
-            slots.append([net, other])
-        elif (net, other) in DIFFERENTIAL and plain:
-            slots += [[net], [plain.pop(0)], [other]]
-        else:
-            slots += [[net], [other]]
-    return slots + [[net] for net in plain]
-
-
-# Stack the rows with their channels, then the capacitors
-channels = []
+# Place the rows bottom up, each with its channel above it
+print("placing rows")
+CAPACITORS = {"cn": [(half, "xcmfb.xcr1p", -72.4, -1), (half, "xcmfb.xcr1n", -88.4, -1)],
+              "cp": [(top, "xcmfb.xccp", -72.4, -1), (top, "xcmfb.xccn", 63.0, 1)]}
+stubs, tracks = {}, {}
 y = 0.0
-for cell, stubs, height in rows:
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, y)))
-    stubs = [Stub(stub.x, stub.y + y, stub.net, stub.layer) for stub in stubs]
-    if cell is rows[-1][0]:
-        stubs += cap_stubs
-    base = y + height + 1.5
-    slots = slots_for(stubs)
-    tracks = {net: base + k * TRACK for k, slot in enumerate(slots) for net in slot}
-    channels.append((stubs, tracks))
-    y = base + len(slots) * TRACK + ROW_SPACE + 2.0
-top.insert(pya.DCellInstArray(capacitors.cell_index(), pya.DTrans(0, y)))
-for stub in cap_stubs:
-    stub.y += y
+for name, start, half_list, corridor, left, right in ROWS:
+    row, heights = [], [0.0]
+    for cell, x, devices, sign in ((half, start, half_list, -1), (top, -corridor, left, -1), (top, corridor, right, 1)):
+        for device in devices:
+            height, width = transistor(cell, row, device, (half_list + left + right).count(device), x, y, sign)
+            heights.append(height)
+            x += sign * (width + GAP)
+        if devices:
+            box(cell, "ThickGateOx", x - sign * 1.0, y - 2.5, 0, y + max(heights) + 0.5)
+    for cell, device, x0, outward in CAPACITORS.get(name, []):
+        row += capacitor(cell, device, x0, y, outward)
+        heights.append(9.4)
+    base = y + max(heights) + 1.5
+    for position, net in enumerate(CHANNELS[name].split()):
+        tracks.setdefault((name, net), []).append(base + position * PITCH)
+    stubs[name] = row
+    y = base + len(CHANNELS[name].split()) * PITCH + 5.5
 
-# Draw stubs, tracks and trunks
-for stubs, tracks in channels:
-    ends = {}
-    for stub in stubs:
-        y = tracks[stub.net]
-        box(stub.layer, stub.x - WIRE / 2, min(stub.y, y) - 0.2, stub.x + WIRE / 2, max(stub.y, y) + 0.2)
-        via("Via2" if stub.layer == "Metal2" else "Via3", stub.x, y)
-        ends.setdefault(stub.net, []).append(stub.x)
-    for net, y in tracks.items():
-        xs = ends.get(net, []) + ([trunks[net]] if net in trunks else [])
-        box("Metal3", min(xs) - 0.2, y - WIRE / 2, max(xs) + 0.2, y + WIRE / 2)
-        if net in trunks:
-            via("Via3", trunks[net], y)
-for net, x in trunks.items():
-    levels = [tracks[net] for stubs, tracks in channels if net in tracks]
-    box("Metal4", x - WIRE / 2, min(levels) - 0.2, x + WIRE / 2, max(levels) + 0.2)
+# Draw the left half of the capacitor array, A's and B's units on the
+# diagonals. The lower unit's TopMetal1 passes over the upper one's trunk.
+print("placing capacitors")
+for row, names in enumerate(["dummy dummy", "dummy xcbn", "dummy xcap", "dummy dummy"]):
+    for column, name in enumerate(names.split()):
+        x0, y0 = -63.0 + 33.0 * column, y + 33.0 * row
+        if name == "dummy":
+            half.insert(pya.DCellInstArray(pcell("cmim", {"w": "25.8u", "l": "25.8u"}).cell_index(),
+                                           pya.DTrans(x0 + 0.6, y0 + 0.6)))
+            continue
+        for cell, x, level, net, layer in capacitor(half, name, x0, y0, -1, 1.5 if row == 2 else 3.8,
+                                                    2.5 if row == 2 else 1.0):
+            HALF_TRUNKS.append((net, x, "steer sum" if net[0] == "t" else "sum", level))
 
-# Label every port on its first track
+# Bridge the dummies and tie them to vss
+for row in range(3):
+    box(half, "Metal5", -51.0, y + 33.0 * row + 26.5, -48.0, y + 33.0 * row + 33.5)
+    box(half, "TopMetal1", -51.0, y + 33.0 * row + 26.0, -48.0, y + 33.0 * row + 34.0)
+for row in (0, 3):
+    for x0, x1 in ((-36.0, -30.0), (-3.0, 3.0)):
+        box(half, "Metal5", x0 - 0.5, y + 33.0 * row + 12.0, x1 + 0.5, y + 33.0 * row + 15.0)
+        box(half, "TopMetal1", x0 - 1.0, y + 33.0 * row + 12.0, x1 + 1.0, y + 33.0 * row + 15.0)
+box(half, "TopVia1", -33.21, y + 13.29, -32.79, y + 13.71)
+via(half, 4, -49.5, y + 13.5)
+stubs["steer"].append((half, -49.5, y + 13.5, "vss", "Metal4"))
+
+# Bundle the shared nets on the axis between vss shields
+for k, net in enumerate("vss xp vss xn vss outp vss outn vss ctl vss".split()):
+    HALF_TRUNKS.append((net, -PITCH * k, "sum in casn load cn cp", None, tracks["sum", "xp"][0]))
+
+# Draw trunks and stubs
+print("routing")
+connections = []
+for cell, trunks in ((half, HALF_TRUNKS), (top, TOP_TRUNKS)):
+    for net, x, channels, *extra in trunks:
+        end, ceiling = (extra + [None, None])[:2]
+        channels = [channel for channel in channels.split() if (channel, net) in tracks]
+        levels = [level for channel in channels for level in tracks[channel, net] if not ceiling or level <= ceiling]
+        box(cell, "Metal4", x, min(levels + [end or levels[0]]), x, max(levels + [end or levels[0]]), 0.2)
+        for level in levels:
+            via(cell, 3, x, level)
+        connections += [(channel, net, x, cell) for channel in channels]
+for channel, row in stubs.items():
+    for cell, x, start, net, layer in row:
+        level = min(tracks[channel, net], key=lambda level: abs(level - start))
+        box(cell, layer, x, start, x, level, 0.2)
+        via(cell, 2 if layer == "Metal2" else 3, x, level)
+        connections.append((channel, net, x, cell))
+
+# Draw the tracks, the half's in its own channels. A clock of the half
+# stops at its crossing band and any other net runs on to the axis.
+points, labels = {}, {}
+for channel, net, x, cell in connections:
+    owned = channel in HALF_CHANNELS
+    points.setdefault((channel, net), []).extend(
+        [-abs(x)] if owned and cell is top else [x, -x] if not owned and cell is half else [x])
+for (channel, net), xs in points.items():
+    cell = half if channel in HALF_CHANNELS else top
+    if cell is half and net in MIRROR:
+        xs += [-PITCH * (2 * len(CROSSINGS[channel]) + 3)] if channel in CROSSINGS else []
+        labels.setdefault(MIRROR[net], (-min(xs), tracks[channel, net][0]))
+        if max(xs) > -1.0:
+            raise RuntimeError(f"{net} reaches the axis in channel {channel}")
+    elif cell is half:
+        xs.append(0.0)
+    labels.setdefault(net, (min(xs), tracks[channel, net][0]))
+    for level in tracks[channel, net]:
+        box(cell, "Metal3", min(xs), level, max(xs), level, 0.2)
+
+# Cross each clock pair over the axis. A mirrored crossing would short the
+# pair, so A's clock jogs up past it and B's down as far, a group of jogs
+# aside, with vss jogs around each group to give both the same neighbours.
+for channel, pairs in CROSSINGS.items():
+    shift = PITCH * (len(pairs) + 1)
+    edge = 2 * shift + PITCH
+    band = [tracks[channel, "X:" + net][0] for pair in pairs for net in pair]
+    for x in (-2 * shift, -shift, 0, shift, 2 * shift):
+        box(top, "Metal2", x, min(band) - PITCH, x, max(band) + PITCH, 0.2)
+        for level in [level for level in tracks[channel, "vss"] if min(band) - PITCH <= level <= max(band) + PITCH]:
+            via(top, 2, x, level)
+    for k, (a, b) in enumerate(pairs):
+        inner = PITCH * (k + 1)
+        ya, yb, xa, xb = (tracks[channel, net][0] for net in (a, b, "X:" + a, "X:" + b))
+        for x0, level, x1 in ((-edge, ya, -inner), (-edge, yb, -inner - shift), (inner + shift, yb, edge),
+                              (inner, ya, edge), (-inner, xa, inner + shift), (-inner - shift, xb, inner)):
+            box(top, "Metal3", x0, level, x1, level, 0.2)
+        for x, y0, y1 in ((-inner, ya, xa), (inner + shift, xa, yb), (-inner - shift, yb, xb), (inner, xb, ya)):
+            box(top, "Metal2", x, y0, x, y1, 0.2)
+            via(top, 2, x, y0)
+            via(top, 2, x, y1)
+
+# Place the half and its mirror image about x = 0
+top.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans()))
+top.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90, 0, 0)))
+
+# Label every port on a track
 for port in PORTS:
-    for stubs, tracks in channels:
-        if port in tracks:
-            xs = [stub.x for stub in stubs if stub.net == port] + ([trunks[port]] if port in trunks else [])
-            x, y = min(xs), tracks[port]
-            box("Metal3.pin", x - 0.2, y - WIRE / 2, x + 0.2, y + WIRE / 2)
-            top.shapes(index["Metal3.pin"]).insert(pya.DText(port, x, y))
-            break
-    else:
-        raise SystemExit(f"port {port} is not drawn")
+    x, y = labels[port]
+    box(top, "Pin", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    top.shapes(index["Pin"]).insert(pya.DText(port, x, y))
 
-# Write the GDS, with the PCells flattened into the top cell
+# Write the GDS with the half and the PCells flattened into the top cell
 top.flatten(True)
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
