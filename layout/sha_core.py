@@ -42,22 +42,25 @@ FINGERS = {"xcnp": 2, "xcpp": 2, "xcnn": 2, "xcpn": 2, "xota.xcasnn": 44, "xota.
            "xbn.xsrcp": 2, "xbn.xsrcn": 2, "xbn.xtailp": 4, "xbn.xtailn": 4, "xbp.xtailp": 4, "xbp.xtailn": 4}
 
 # Images of the left half's nets; any other net is its own image
-LEFT = "tap tbn bap bbn sta sta_b suma suma_b trkb trkb_b xcmfb_t1p xcmfb_b1p xcmfb_t1n xcmfb_b1n".split()
-RIGHT = "tbp tan bbp ban stb stb_b sumb sumb_b trka trka_b xcmfb_t2p xcmfb_b2p xcmfb_t2n xcmfb_b2n".split()
+LEFT = "sta sta_b suma suma_b trkb trkb_b tap tbn bap bbn xcmfb_t1p xcmfb_b1p xcmfb_t1n xcmfb_b1n".split()
+RIGHT = "stb stb_b sumb sumb_b trka trka_b tbp tan bbp ban xcmfb_t2p xcmfb_b2p xcmfb_t2n xcmfb_b2n".split()
 MIRROR = dict(zip(LEFT + RIGHT, RIGHT + LEFT))
 
-# Rows bottom up: the half's first x and devices, then the axis devices
-# either side of the corridor. Boosters and banks go in netlist order.
+
+# Pick one side of a booster or of a CMFB bank, in netlist order
 def group(prefix, end):
     return [name for name in DEVICES if name.startswith(prefix) and name.endswith(end) and ".xref" not in name]
 
 
+# Rows bottom up: the half's first x and devices, then the corridor and
+# the axis devices on either side of it
 ROWS = [
     ("bp", 0, [], CORRIDOR, group("xbp.", "p") + ["xbp.xrefsnk"], group("xbp.", "n") + ["xbp.xreffol"]),
     ("bn", 0, [], CORRIDOR, group("xbn.", "p") + ["xbn.xrefsrc"], group("xbn.", "n") + ["xbn.xreffol"]),
     ("cp", -18.0, group("xcmfb.xp", "1p") + group("xcmfb.xp", "1n"), 0, [], []),
     ("cn", -18.0, group("xcmfb.xn", "1p") + group("xcmfb.xn", "1n"), 0, [], []),
-    ("load", 0, [], CORRIDOR, ["xota.xcaspn", "xota.xcaspp", "xota.xloadp"], ["xota.xcaspn", "xota.xcaspp", "xota.xloadn"]),
+    ("load", 0, [], CORRIDOR, ["xota.xcaspn", "xota.xcaspp", "xota.xloadp"],
+     ["xota.xcaspn", "xota.xcaspp", "xota.xloadn"]),
     ("casn", 0, [], CORRIDOR, ["xota.xcasnn", "xota.xcasnp"], ["xota.xcasnn", "xota.xcasnp"]),
     ("in", 0, [], CORRIDOR, ["xota.xinn", "xota.xinp", "xota.xtail"], ["xota.xinn", "xota.xinp", "xota.xtail"]),
     ("sum", -14.0, ["xuapp", "xuanp", "xubnn", "xubpn", "xoanp", "xoapp", "xobnn", "xobpn"], 0, [], []),
@@ -83,8 +86,8 @@ CHANNELS = {
     "sum": f"vss vdd vss outn vss outp vss xn vss xp {SUM_BAND} tbn vss tap vss bbn vss bap vss",
     "steer": f"vss vdd samp samp_b vss cm cm_b vcmx vss gn vss gp {STEER_BAND} tbn vss tap vss",
 }
-CROSSINGS = {"steer": [("sta", "stb"), ("sta_b", "stb_b")],
-             "sum": [("suma", "sumb"), ("suma_b", "sumb_b"), ("trkb", "trka"), ("trkb_b", "trka_b")]}
+CROSSINGS = {channel: [(net, MIRROR[net]) for net in LEFT if "X:" + net in CHANNELS[channel].split()]
+             for channel in ("steer", "sum")}
 
 # Metal4 trunks: net, x, channels, then optionally a pad's y and a ceiling
 HALF_TRUNKS = [(f"xcmfb_{net}", -59.2 - 0.8 * k, "cn cp") for k, net in enumerate(["t1p", "b1p", "t1n", "b1n"])] + [
@@ -180,8 +183,8 @@ def capacitor(cell, name, x0, y0, outward, island=1.5, inset=1.5):
     edge, middle = x0 + size * (outward > 0), y0 + size / 2
     x = edge + outward * island
     box(cell, "TopMetal1", edge - outward * 2.0, middle - 1.0, x + outward * 1.0, middle + 1.0)
-    box(cell, "TopVia1", x - 0.21, middle - 0.21, x + 0.21, middle + 0.21)
-    box(cell, "Metal5", x - 0.5, middle - 0.5, x + 0.5, middle + 0.5)
+    box(cell, "TopVia1", x, middle, x, middle, 0.21)
+    box(cell, "Metal5", x, middle, x, middle, 0.5)
     via(cell, 4, x, middle)
     via(cell, 4, edge - outward * inset, middle)
     return [(cell, x, middle, top_net, "Metal4"), (cell, edge - outward * inset, middle, bottom_net, "Metal4")]
@@ -233,7 +236,7 @@ for row in (0, 3):
     for x0, x1 in ((-36.0, -30.0), (-3.0, 3.0)):
         box(half, "Metal5", x0 - 0.5, y + 33.0 * row + 12.0, x1 + 0.5, y + 33.0 * row + 15.0)
         box(half, "TopMetal1", x0 - 1.0, y + 33.0 * row + 12.0, x1 + 1.0, y + 33.0 * row + 15.0)
-box(half, "TopVia1", -33.21, y + 13.29, -32.79, y + 13.71)
+box(half, "TopVia1", -33.0, y + 13.5, -33.0, y + 13.5, 0.21)
 via(half, 4, -49.5, y + 13.5)
 stubs["steer"].append((half, -49.5, y + 13.5, "vss", "Metal4"))
 
@@ -270,7 +273,7 @@ for channel, net, x, cell in connections:
 for (channel, net), xs in points.items():
     cell = half if channel in HALF_CHANNELS else top
     if cell is half and net in MIRROR:
-        xs += [-PITCH * (2 * len(CROSSINGS[channel]) + 3)] if channel in CROSSINGS else []
+        xs += [-PITCH * (2 * len(CROSSINGS[channel]) + 3)] if "X:" + net in CHANNELS[channel].split() else []
         labels.setdefault(MIRROR[net], (-min(xs), tracks[channel, net][0]))
         if max(xs) > -1.0:
             raise RuntimeError(f"{net} reaches the axis in channel {channel}")
@@ -309,7 +312,7 @@ top.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90, 0, 0
 # Label every port on a track
 for port in PORTS:
     x, y = labels[port]
-    box(top, "Pin", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    box(top, "Pin", x, y, x, y, 0.2)
     top.shapes(index["Pin"]).insert(pya.DText(port, x, y))
 
 # Write the GDS with the half and the PCells flattened into the top cell
