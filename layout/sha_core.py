@@ -37,32 +37,32 @@ for name, nets, model, values in instances:
         DEVICES[f"{name}.{part}"] = (part_model, [mapping.get(net, f"{name}_{net}") for net in part_nets], part_values)
 print(f"sha_core: {len(DEVICES)} devices read from netlist/")
 
-# Fingers not set by ng or 10 um each; 44 cascode fingers split evenly
+# Fingers that neither ng nor 10 um fingers give. The cascodes take 44,
+# not 45, so that their two halves match.
 FINGERS = {"xcnp": 2, "xcpp": 2, "xcnn": 2, "xcpn": 2, "xota.xcasnn": 44, "xota.xcasnp": 44, "xbn.xrefsrc": 2,
            "xbn.xsrcp": 2, "xbn.xsrcn": 2, "xbn.xtailp": 4, "xbn.xtailn": 4, "xbp.xtailp": 4, "xbp.xtailn": 4}
 
-# Images of the left half's nets; any other net is its own image
+# Left half's nets and their mirror images
 LEFT = "sta sta_b suma suma_b trkb trkb_b tap tbn bap bbn xcmfb_t1p xcmfb_b1p xcmfb_t1n xcmfb_b1n".split()
 RIGHT = "stb stb_b sumb sumb_b trka trka_b tbp tan bbp ban xcmfb_t2p xcmfb_b2p xcmfb_t2n xcmfb_b2n".split()
 MIRROR = dict(zip(LEFT + RIGHT, RIGHT + LEFT))
 
 
-# Pick one side of a booster or of a CMFB bank, in netlist order
-def group(prefix, end):
-    return [name for name in DEVICES if name.startswith(prefix) and name.endswith(end) and ".xref" not in name]
-
-
 # Rows bottom up: the half's first x and devices, then the corridor and
 # the axis devices on either side of it
 ROWS = [
-    ("bp", 0, [], CORRIDOR, group("xbp.", "p") + ["xbp.xrefsnk"], group("xbp.", "n") + ["xbp.xreffol"]),
-    ("bn", 0, [], CORRIDOR, group("xbn.", "p") + ["xbn.xrefsrc"], group("xbn.", "n") + ["xbn.xreffol"]),
-    ("cp", -18.0, group("xcmfb.xp", "1p") + group("xcmfb.xp", "1n"), 0, [], []),
-    ("cn", -18.0, group("xcmfb.xn", "1p") + group("xcmfb.xn", "1n"), 0, [], []),
+    ("bp", 0, [], CORRIDOR, [f"xbp.x{part}p" for part in ("snk", "fol", "tail", "ins", "inr", "md", "mo")] +
+     ["xbp.xrefsnk"], [f"xbp.x{part}n" for part in ("snk", "fol", "tail", "ins", "inr", "md", "mo")] + ["xbp.xreffol"]),
+    ("bn", 0, [], CORRIDOR, [f"xbn.x{part}p" for part in ("src", "fol", "tail", "ins", "inr", "md", "mo")] +
+     ["xbn.xrefsrc"], [f"xbn.x{part}n" for part in ("src", "fol", "tail", "ins", "inr", "md", "mo")] + ["xbn.xreffol"]),
     ("load", 0, [], CORRIDOR, ["xota.xcaspn", "xota.xcaspp", "xota.xloadp"],
      ["xota.xcaspn", "xota.xcaspp", "xota.xloadn"]),
     ("casn", 0, [], CORRIDOR, ["xota.xcasnn", "xota.xcasnp"], ["xota.xcasnn", "xota.xcasnp"]),
     ("in", 0, [], CORRIDOR, ["xota.xinn", "xota.xinp", "xota.xtail"], ["xota.xinn", "xota.xinp", "xota.xtail"]),
+    ("cp", -18.0, [f"xcmfb.xp{role}1{side}" for roles in ("ct cb", "rt rb") for side in "pn" for role in roles.split()],
+     0, [], []),
+    ("cn", -18.0, [f"xcmfb.xn{role}1{side}" for roles in ("ct cb", "rt rb") for side in "pn" for role in roles.split()],
+     0, [], []),
     ("sum", -14.0, ["xuapp", "xuanp", "xubnn", "xubpn", "xoanp", "xoapp", "xobnn", "xobpn"], 0, [], []),
     ("steer", -35.5, ["xtapp", "xtanp", "xtbnn", "xtbpn"], 2.0, ["xcnp", "xcpp", "xsn", "xsp"],
      ["xcnn", "xcpn", "xsn", "xsp"]),
@@ -70,7 +70,7 @@ ROWS = [
 HALF_CHANNELS = {row[0] for row in ROWS if row[2]}
 
 # Tracks above each row, bottom up. X:net is where that clock crosses the
-# axis; A's clocks lie below the middle of a band and B's above it.
+# axis. A's clocks lie below the middle of a band and B's above it.
 SUM_BAND = ("vss X:sumb X:sumb_b X:trka X:trka_b vss suma suma_b vss trkb trkb_b vss trka_b trka vss sumb_b sumb "
             "vss X:trkb_b X:trkb X:suma_b X:suma vss")
 STEER_BAND = "vss X:stb X:stb_b vss sta sta_b vss stb_b stb vss X:sta_b X:sta vss"
@@ -90,8 +90,7 @@ CROSSINGS = {channel: [(net, MIRROR[net]) for net in LEFT if "X:" + net in CHANN
              for channel in ("steer", "sum")}
 
 # Metal4 trunks: net, x, channels, then optionally a pad's y and a ceiling
-HALF_TRUNKS = [(f"xcmfb_{net}", -59.2 - 0.8 * k, "cn cp") for k, net in enumerate(["t1p", "b1p", "t1n", "b1n"])] + [
-    ("trka", -92.0, "sum cn"), ("trka_b", -92.8, "sum cp"), ("trkb_b", -93.6, "sum cp"), ("trkb", -94.4, "sum cn"),
+HALF_TRUNKS = [(f"xcmfb_{net}", -57.8 - 0.8 * k, "cn cp") for k, net in enumerate(["t1p", "b1p", "t1n", "b1n"])] + [
     ("vcm", -95.2, "cn cp"), ("vbp", -96.0, "bn bp cn cp"), ("vss", -96.8, " ".join(CHANNELS)),
     ("vdd", -97.6, " ".join(CHANNELS))]
 TOP_TRUNKS = [("snp", -10.8, "in casn bn"), ("snn", 10.8, "in casn bn"), ("gnp", -11.6, "casn bn"),
@@ -121,8 +120,8 @@ def pcell(kind, params):
     return pcells[key]
 
 
-# Draw a transistor from x0 towards sign, mirrored when leftwards, with
-# its source, body, drain and gate stubs; return its height and width
+# Draw a transistor from x0 towards sign, mirrored when leftwards, and
+# list its stubs
 def transistor(cell, stubs, name, parts, x0, y0, sign):
     model, (drain, gate, source, body), values = DEVICES[name]
     width, length = float(values["w"].rstrip("u")), float(values["l"].rstrip("u"))
@@ -192,7 +191,7 @@ def capacitor(cell, name, x0, y0, outward, island=1.5, inset=1.5):
 
 # Place the rows bottom up, each with its channel above it
 print("placing rows")
-CAPACITORS = {"cn": [(half, "xcmfb.xcr1p", -72.4, -1), (half, "xcmfb.xcr1n", -88.4, -1)],
+CAPACITORS = {"cn": [(half, "xcmfb.xcr1p", -75.4, -1), (half, "xcmfb.xcr1n", -92.4, -1)],
               "cp": [(top, "xcmfb.xccp", -72.4, -1), (top, "xcmfb.xccn", 63.0, 1)]}
 stubs, tracks = {}, {}
 y = 0.0
@@ -239,6 +238,9 @@ for row in (0, 3):
 box(half, "TopVia1", -33.0, y + 13.5, -33.0, y + 13.5, 0.21)
 via(half, 4, -49.5, y + 13.5)
 stubs["steer"].append((half, -49.5, y + 13.5, "vss", "Metal4"))
+
+# Drop each track clock to the CMFB bank from its output switch's gate
+HALF_TRUNKS += [(net, x, "sum cn cp") for cell, x, start, net, layer in stubs["sum"] if net.startswith("trk")]
 
 # Bundle the shared nets on the axis between vss shields
 for k, net in enumerate("vss xp vss xn vss outp vss outn vss ctl vss".split()):
