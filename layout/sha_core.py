@@ -51,21 +51,19 @@ MIRROR = dict(zip(LEFT + RIGHT, RIGHT + LEFT))
 # Rows bottom up: the half's first x and devices, then the corridor and
 # the axis devices on either side of it
 ROWS = [
-    ("bp", 0, [], CORRIDOR, [f"xbp.x{part}p" for part in ("snk", "fol", "tail", "ins", "inr", "md", "mo")] +
-     ["xbp.xrefsnk"], [f"xbp.x{part}n" for part in ("snk", "fol", "tail", "ins", "inr", "md", "mo")] + ["xbp.xreffol"]),
-    ("bn", 0, [], CORRIDOR, [f"xbn.x{part}p" for part in ("src", "fol", "tail", "ins", "inr", "md", "mo")] +
-     ["xbn.xrefsrc"], [f"xbn.x{part}n" for part in ("src", "fol", "tail", "ins", "inr", "md", "mo")] + ["xbn.xreffol"]),
-    ("load", 0, [], CORRIDOR, ["xota.xcaspn", "xota.xcaspp", "xota.xloadp"],
-     ["xota.xcaspn", "xota.xcaspp", "xota.xloadn"]),
-    ("casn", 0, [], CORRIDOR, ["xota.xcasnn", "xota.xcasnp"], ["xota.xcasnn", "xota.xcasnp"]),
-    ("in", 0, [], CORRIDOR, ["xota.xinn", "xota.xinp", "xota.xtail"], ["xota.xinn", "xota.xinp", "xota.xtail"]),
-    ("cp", -18.0, [f"xcmfb.xp{role}1{side}" for roles in ("ct cb", "rt rb") for side in "pn" for role in roles.split()],
-     0, [], []),
-    ("cn", -18.0, [f"xcmfb.xn{role}1{side}" for roles in ("ct cb", "rt rb") for side in "pn" for role in roles.split()],
-     0, [], []),
-    ("sum", -14.0, ["xuapp", "xuanp", "xubnn", "xubpn", "xoanp", "xoapp", "xobnn", "xobpn"], 0, [], []),
-    ("steer", -35.5, ["xtapp", "xtanp", "xtbnn", "xtbpn"], 2.0, ["xcnp", "xcpp", "xsn", "xsp"],
-     ["xcnn", "xcpn", "xsn", "xsp"]),
+    ("bp", 0, "", CORRIDOR, "xbp.xsnkp xbp.xfolp xbp.xtailp xbp.xinsp xbp.xinrp xbp.xmdp xbp.xmop xbp.xrefsnk",
+     "xbp.xsnkn xbp.xfoln xbp.xtailn xbp.xinsn xbp.xinrn xbp.xmdn xbp.xmon xbp.xreffol"),
+    ("bn", 0, "", CORRIDOR, "xbn.xsrcp xbn.xfolp xbn.xtailp xbn.xinsp xbn.xinrp xbn.xmdp xbn.xmop xbn.xrefsrc",
+     "xbn.xsrcn xbn.xfoln xbn.xtailn xbn.xinsn xbn.xinrn xbn.xmdn xbn.xmon xbn.xreffol"),
+    ("load", 0, "", CORRIDOR, "xota.xcaspn xota.xcaspp xota.xloadp", "xota.xcaspn xota.xcaspp xota.xloadn"),
+    ("casn", 0, "", CORRIDOR, "xota.xcasnn xota.xcasnp", "xota.xcasnn xota.xcasnp"),
+    ("in", 0, "", CORRIDOR, "xota.xinn xota.xinp xota.xtail", "xota.xinn xota.xinp xota.xtail"),
+    ("cp", -18.0, "xcmfb.xpct1p xcmfb.xpcb1p xcmfb.xpct1n xcmfb.xpcb1n "
+     "xcmfb.xprt1p xcmfb.xprb1p xcmfb.xprt1n xcmfb.xprb1n", 0, "", ""),
+    ("cn", -18.0, "xcmfb.xnct1p xcmfb.xncb1p xcmfb.xnct1n xcmfb.xncb1n "
+     "xcmfb.xnrt1p xcmfb.xnrb1p xcmfb.xnrt1n xcmfb.xnrb1n", 0, "", ""),
+    ("sum", -14.0, "xuapp xuanp xubnn xubpn xoanp xoapp xobnn xobpn", 0, "", ""),
+    ("steer", -35.5, "xtapp xtanp xtbnn xtbpn", 2.0, "xcnp xcpp xsn xsp", "xcnn xcpn xsn xsp"),
 ]
 HALF_CHANNELS = {row[0] for row in ROWS if row[2]}
 
@@ -196,10 +194,10 @@ CAPACITORS = {"cn": [(half, "xcmfb.xcr1p", -75.4, -1), (half, "xcmfb.xcr1n", -92
 stubs, tracks = {}, {}
 y = 0.0
 for name, start, half_list, corridor, left, right in ROWS:
-    row, heights = [], [0.0]
+    row, heights, entries = [], [0.0], f"{half_list} {left} {right}".split()
     for cell, x, devices, sign in ((half, start, half_list, -1), (top, -corridor, left, -1), (top, corridor, right, 1)):
-        for device in devices:
-            height, width = transistor(cell, row, device, (half_list + left + right).count(device), x, y, sign)
+        for device in devices.split():
+            height, width = transistor(cell, row, device, entries.count(device), x, y, sign)
             heights.append(height)
             x += sign * (width + GAP)
         if devices:

@@ -85,26 +85,35 @@ faults are not built yet, so their rows are open too.
 
 ## Layout
 
-`layout/sha_core.py` draws sha_core with the kit's PCells: the OTA's input pair
-and cascodes split ABBA, the four 1 pF sampling capacitors in a 2 by 2 array
-with A's and B's on the two diagonals and a ring of 12 dummies, and channel B's
-switches as the mirror image of channel A's. The core is 218 by 336 um
-(73,286 um2), with 2.5 pF of extracted wiring.
+`layout/sha_core.py` draws the left half of sha_core with the kit's PCells and
+places it again mirrored about the vertical axis, so that channel B's devices
+and wiring are the exact mirror image of channel A's. The left half holds A's p
+side and B's n side: their 1 pF capacitors in the left column of the 2 by 2
+array (A's and B's on the two diagonals, in a ring of 12 dummies), their
+steering, summing and output switches, and the first bank of the CMFB. The OTA
+(input pair and cascodes split ABBA), the boosters and the shared switches sit
+on the axis with their p and n sides mirrored, and xp, xn, outp, outn and ctl
+run down the axis between vss shields. Each switch clock runs beside its
+complement. The clocks cross the axis in two bands, where A's and B's crossings
+have the same lengths, layers and neighbours, because a mirror-image crossing
+would short them. The core is 196 by 426 um (83,263 um2), with 3.8 pF of
+extracted wiring.
 
 `signoff/cotter_core.toml` checks the core on its own: KLayout's DRC deck, netgen
 LVS, extraction (capacitance only) and the settle testbench on the extracted
 core. The extraction lists every gate finger as a device, 583 in all, which made
 the testbenches run 2.2 times longer than on the schematic, so
 `layout/merge_fingers.py` merges the parallel fingers into 103 devices first
-(`make merged`), and the configuration signs off on that netlist. In the CI
-rehearsal of this commit the extracted core settled in 4.28, 5.85, 4.95 and
-3.09 ns at tt, ss_hot, ss_cold and ff_cold.
+(`make merged`), and the configuration signs off on that netlist. In a
+`signoff run` of the mirrored core the extracted core settled in 4.05, 6.16,
+4.66 and 2.93 ns at tt, ss_hot, ss_cold and ff_cold.
 
 The main configuration still simulates the schematic core with its estimated
-wire loads. With the merged extracted core in its memory testbench at tt, the
-channels read offsets of +11.6 and -10.0 mV, because the drawn wiring couples
-A's and B's top plates and steering clocks unequally (`doc/failures.rst`). That
-would be a tone near -33 dBc at fs/2, so the wiring must be balanced first.
+wire loads. The first drawing coupled A's and B's top plates and steering clocks
+unequally, and with its merged extracted core the memory testbench at tt read
+channel offsets of +11.6 and -10.0 mV (`doc/failures.rst`). In the extraction of
+the mirrored core every coupling of an A net matches that of its B image within
+0.01 fF, but the memory testbench has not run on it yet.
 
 ![sha_core layout](doc/sha_core_layout.png)
 
