@@ -47,7 +47,6 @@ LEFT = "sta sta_b suma suma_b trkb trkb_b tap tbn bap bbn xcmfb_t1p xcmfb_b1p xc
 RIGHT = "stb stb_b sumb sumb_b trka trka_b tbp tan bbp ban xcmfb_t2p xcmfb_b2p xcmfb_t2n xcmfb_b2n".split()
 MIRROR = dict(zip(LEFT + RIGHT, RIGHT + LEFT))
 
-
 # Rows bottom up: the half's first x and devices, then the corridor and
 # the axis devices on either side of it
 ROWS = [
@@ -315,8 +314,12 @@ for port in PORTS:
     box(top, "Pin", x, y, x, y, 0.2)
     top.shapes(index["Pin"]).insert(pya.DText(port, x, y))
 
-# Write the GDS with the half and the PCells flattened into the top cell
-top.flatten(True)
+# Write the GDS with the PCells flattened into the half and the top cell
+half.flatten(True)
+for instance in [instance for instance in top.each_inst() if instance.cell_index != half.cell_index()]:
+    instance.flatten()
+for cell in [cell for cell in layout.top_cells() if cell.cell_index() != top.cell_index()]:
+    cell.prune_cell()
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 bounds = top.dbbox()
