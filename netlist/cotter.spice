@@ -38,10 +38,14 @@ xdncmp decision cmp dvdd vdd vss level_down
 xdncal clkcal clk_cal dvdd vdd vss level_down
 
 * estimated wire loads
-cw_vinp vinp vss 30f
-cw_vinn vinn vss 30f
-cw_bap bap vss 15f
-cw_ban ban vss 15f
-cw_bbp bbp vss 15f
-cw_bbn bbn vss 15f
+* Runs outside the drawn core, scaled from its extraction, in which each
+* bottom plate carries about 51 fF of wiring
+cw_vinp vinp vss 100f ; to two bootstrap switches
+cw_vinn vinn vss 100f
+cw_bap bap vss 50f
+cw_ban ban vss 50f
+cw_bbp bbp vss 50f
+cw_bbn bbn vss 50f
+cw_voutp voutp vss 50f ; to the comparator's input switches
+cw_voutn voutn vss 50f
 .ends cotter
