@@ -345,3 +345,85 @@ arithmetic. The proposal now carries these fixes. It is not built.
      - low
      - List the ports. Make the bits bipolar so that mid-code adds nothing.
      - Top bench shared offset.
+
+Review of the third landing
+---------------------------
+
+The third landing drew sha_core and brought SFDR at tt to 68.4 dB, but the
+corners stayed at 48.5 to 51.6 dB and CI took 110 minutes (133 in a rehearsal).
+This review extracted the drawn core again and tabulated its couplings, ran the
+comparator testbench at +FS, zero and -FS with its nodes saved, and profiled the
+top testbench and the other testbenches of CI phase by phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The drawn core gave the channels +11.6 and -10.0 mV of offset (memory
+       testbench on the merged extracted core, tt). The track allocator stacked
+       each A net and its B image with A always below B, which is a shift and
+       not a mirror, xp and xn were off the axis, and no top plate or x track
+       was shielded.
+     - high
+     - One half drawn by hand and placed again mirrored about the axis. xp and
+       xn, gp and gn, outp and outn run on the axis between vss shields, each
+       clock runs beside its complement, and the clocks cross the axis in
+       bands where A's and B's crossings have equal lengths and neighbours.
+     - The coupling table of the extraction (every A net within 0.01 fF of
+       its B image). Row ``offset_difference_nominal`` on the sampling
+       testbench at every corner, and the memory testbench, both on the
+       extracted core.
+   * - T2
+     - The drawn top plates carry 60 to 70 fF of wiring and xp and xn about
+       80 fF, against the 15 and 20 fF the schematic estimated, so every
+       schematic figure was optimistic.
+     - medium
+     - Every testbench of the main configuration simulates the merged
+       extracted core. The estimated loads of the schematic blocks where they
+       meet the core are raised from the extraction (bottom plates 50 fF,
+       inputs 100 fF, outputs 50 fF).
+     - The README's results, with the last schematic run beside the extracted
+       one.
+   * - T3
+     - The CMFB's banks coupled 4.1 and 4.3 fF to xp and xn, an estimated
+       0.2% of memory of the other channel, of opposite sign in A and B.
+     - medium
+     - The banks are mirror images under the summing switches, away from the
+       axis bundle. Their nodes couple nothing to xp and xn in the extraction.
+     - Rows ``memory_a``, ``memory_b`` and ``gain_step_hf`` on the extracted
+       core.
+   * - T4
+     - The layout script was 509 lines, about half of it a general netlist
+       flattener, a pairing heuristic and a track allocator.
+     - medium
+     - A script for this core alone (326 lines) with hand-placed rows, tracks
+       and trunks, drawing the half once.
+     - DRC and LVS of the core configuration.
+   * - T5
+     - The comparator's threshold grows with the held level (-1.01, 0 and
+       +0.93 mV at +FS, zero and -FS at tt), because its input capacitors still
+       lag the held output when the auto-zero opens, and its error decays over
+       many frames after the clocks start.
+     - high
+     - Not mended yet. An input network that settles within 0.05 mV before
+       the store, a warm-up longer than its slowest settling, and a store built
+       as the mirror of the strobe's path.
+     - Rows ``comparator_sign`` and ``comparator_sign_mismatch``, open.
+   * - T6
+     - CI took 110 to 133 minutes against its limit of 120. Sixteen
+       simulations on eight cores cost 1.21 times the CPU of eight, and the
+       comparator, sampling, memory and settle testbenches simulated more than
+       their rows need.
+     - high
+     - The core configuration is pinned to one CPU beside the main one. The
+       comparator testbench runs in one transient, the sampling, settle and
+       memory testbenches start their clocks later and simulate less, and the
+       top testbench's trimmed windows follow cal_done. KLU was tried on the
+       top testbench and not kept (see the design failures).
+     - CI wall time and each testbench's CPU minutes in the README.

@@ -427,3 +427,53 @@ tbp couples 7.7 fF to tbn while tap couples 5.2 fF to it. A 21 mV offset
 difference is a tone near -33 dBc at fs/2, so the main configuration is back on
 the schematic core until the A and B wiring is balanced. The core configuration
 signs off on the merged netlist.
+
+Drawn wiring shifted instead of mirrored
+----------------------------------------
+
+The first drawing of sha_core placed B's devices as the mirror image of A's, but
+a track allocator routed both, and where an A net and its B image overlapped it
+stacked them with A always below B. With the merged extracted core the memory
+testbench at tt read +11.6 and -10.0 mV of channel offset. The core is now drawn
+as one half placed twice, the second mirrored about the axis. In its extraction
+every coupling of an A net matches that of its B image within 0.01 fF, and the
+CMFB's bank nodes couple nothing to xp and xn (4.1 and 4.3 fF before). On the
+extracted core at tt the sampling testbench reads -0.18 mV on A and -0.20 mV on
+B, and the memory testbench 0.008% of memory on A and -0.049% on B
+(`signoff sim` runs made before the estimated wire loads outside the core were
+raised).
+
+Mirrored clock crossings
+------------------------
+
+A net that crosses the axis meets its own mirror image there, so mirrored
+crossings would short sta to stb. A's clocks now jog up past the pair and B's
+jog down by as much, one group aside, so both crossings have the same lengths
+and layers. In the first version A's and B's jog groups touched on one side
+only, and the axis bundle's vss wires ran over the band, which gave suma to
+trka_b 0.10 fF against sumb to trkb_b 0.66 fF. vss jogs now enclose each group,
+and the axis bundle stops below the band.
+
+Layout script errors that exited 0
+----------------------------------
+
+``raise SystemExit(...)`` under ``klayout -zz`` ends the script with exit code
+0, so the old script's guards let ``make layout`` pass with a broken drawing.
+The script now raises ``RuntimeError``, which exits 1.
+
+Track clocks too heavy for the settle window
+--------------------------------------------
+
+The first mirrored drawing ran the track clocks down the outer edge to CMFB
+banks at the bottom, which loaded them with 156 to 188 fF (67 to 74 fF before).
+At ss_hot B's track rise then came after the settle testbench's stop time and
+the settle row failed. The banks now sit under the summing switches, and each
+track clock drops from its own output switch's gate, which gives 89 and 102 fF.
+
+KLU on the top testbench
+------------------------
+
+A KLU run of the top testbench at tt took 3649 s of CPU against 4103 s for the
+Sparse run of the same deck, started together, but its SFDR read 69.13 dB
+against 68.41 dB and its held samples differed by up to 0.33 mV (0.06 mV rms).
+That is outside 0.5 dB and 0.1 mV, so the Sparse solver is kept.
