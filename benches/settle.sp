@@ -4,7 +4,11 @@
 
 * One clock high phase is stretched so that the hold starting at t_step lasts
 * about 40 ns. The channel holding there sampled +FS and the one before it -FS.
-.param fs_level=0.5 t_step=300n t_stop=350n
+* x_cm follows vcmx, which settles with a 40 ns tail from the bias start-up
+* whether the clock runs or not, so t_step stays at a fixed time after the ramp.
+* The clock starts 140 ns ahead of it, enough for the switched-capacitor nodes.
+* A clock from 200 ns moved x_cm_v by 3 mV.
+.param fs_level=0.5 t_clock=160n t_step=300n t_stop=350n
 .csparam t_step={t_step} t_stop={t_stop} supply={vdd}
 
 * Supplies
@@ -19,7 +23,7 @@ rsp drvp vinp 25
 rsn drvn vinn 25
 
 * Clock, 100 MHz until t_step, then high from t_step+5n to t_step+45n
-vclk1 clk1 0 pulse(0 {vdd} 120n 100p 100p 4.9n 10n)
+vclk1 clk1 0 pulse(0 {vdd} {t_clock} 100p 100p 4.9n 10n)
 vclk2 clk2 0 pwl(0 0 {t_step+5n} 0 {t_step+5.1n} {vdd} {t_step+45n} {vdd} {t_step+45.1n} 0)
 bclk clk_src 0 v = time < {t_step+2n} ? v(clk1) : v(clk2)
 rclk clk_src clk 50
