@@ -2,14 +2,19 @@
 .include netlist/sha_core.spice
 .include netlist/cotter.spice
 
-* Schedule, shared with sampling_post.py, in sampling instants after t_first
-*   0 to 100 ns     supply ramp
-*   up to t_first+195n  zero input, offsets read from the last frames
-*   to t_first+245n     sawtooth rising through zero at every sampling instant
-*   to t_first+295n     the same falling
+* Schedule, shared with sampling_post.py
+*   0 to 100 ns      supply ramp
+*   from t_clock     clock
+*   to t_saw         zero input, offsets read from the last frames
+*   to t_saw+50n     sawtooth rising through zero at every sampling instant
+*   to t_saw+100n    the same falling
 * t_first is the first sampling instant, clk rise plus the clock_gen delay to samp.
 * Phases change halfway between two instants, where the sawtooth jumps anyway.
-.param slope=80e6 t_first=122.95n t_stop=420n
+* The held offsets follow vcmx, which settles with a 40 ns tail from the bias
+* start-up whether the clock runs or not, so the offsets are read at a fixed time
+* after the ramp. The switched-capacitor nodes need about 120 ns of clock before
+* that. A clock from 200 ns moved one mismatch sample's offset by 0.04 mV.
+.param slope=80e6 t_clock=160n t_first={t_clock+2.95n} t_saw=317.95n t_stop=420n
 .csparam t_stop={t_stop}
 
 * Supplies
@@ -18,15 +23,15 @@ vdvdd dvdd 0 pwl(0 0 100n {dvdd})
 
 * Input driver, 25 ohm per side around the vcm port
 bsaw saw 0 v = time - {t_first} - 10n*floor((time - {t_first} + 5n)/10n)
-bdiff vdiff 0 v = time < {t_first}+195n ? 0 : time < {t_first}+245n ? {slope}*v(saw) :
-+ time < {t_first}+295n ? -{slope}*v(saw) : 0
+bdiff vdiff 0 v = time < {t_saw} ? 0 : time < {t_saw}+50n ? {slope}*v(saw) :
++ time < {t_saw}+100n ? -{slope}*v(saw) : 0
 bdrvp drvp 0 v = v(vcm) + v(vdiff)/2
 bdrvn drvn 0 v = v(vcm) - v(vdiff)/2
 rsp drvp vinp 25
 rsn drvn vinn 25
 
 * Clock, 100 MHz through 50 ohm
-vclk clk_src 0 pulse(0 {vdd} 120n 100p 100p 4.9n 10n)
+vclk clk_src 0 pulse(0 {vdd} {t_clock} 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 
 * Trim held at 32, comparator off
