@@ -13,7 +13,8 @@
 * The held offsets follow vcmx, which settles with a 40 ns tail from the bias
 * start-up whether the clock runs or not, so the offsets are read at a fixed time
 * after the ramp. The switched-capacitor nodes need about 120 ns of clock before
-* that. A clock from 200 ns moved one mismatch sample's offset by 0.04 mV.
+* that. A clock from 200 ns moved one mismatch sample's offset by 0.04 mV. Move
+* t_clock in whole frames (20 ns), so that each channel keeps its instants.
 .param slope=80e6 t_clock=160n t_first={t_clock+2.95n} t_saw=317.95n t_stop=420n
 .csparam t_stop={t_stop}
 

@@ -6,9 +6,10 @@
 * about 40 ns. The channel holding there sampled +FS and the one before it -FS.
 * x_cm follows vcmx, which settles with a 40 ns tail from the bias start-up
 * whether the clock runs or not, so t_step stays at a fixed time after the ramp.
-* The clock starts 140 ns ahead of it, enough for the switched-capacitor nodes.
-* A clock from 200 ns moved x_cm_v by 3 mV.
-.param fs_level=0.5 t_clock=160n t_step=300n t_stop=350n
+* The clock starts 120 ns ahead of it, enough for the switched-capacitor nodes:
+* starting it at 180 ns instead of 120 ns moved x_cm_v by 0.3 mV, at 200 ns by
+* 3 mV. Move t_clock in whole frames (20 ns), or the other channel holds at t_step.
+.param fs_level=0.5 t_clock=180n t_step=300n t_stop=350n
 .csparam t_step={t_step} t_stop={t_stop} supply={vdd}
 
 * Supplies
