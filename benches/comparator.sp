@@ -2,8 +2,8 @@
 .include netlist/sha_core.spice
 .include netlist/cotter.spice
 
-.param fs_level=0.5 t_stop=376n
-.csparam t_stop={t_stop} supply={vdd}
+.param fs_level=0.5 balance=0 stepping=0 t_probe=250n t_stop=376n
+.csparam t_probe={t_probe} t_stop={t_stop} supply={vdd}
 
 * Supplies
 vvdd vdd 0 pwl(0 0 100n {vdd})
@@ -13,22 +13,16 @@ vdvdd dvdd 0 pwl(0 0 100n {dvdd})
 * Steps alternate in sign and shrink, so a comparator with memory of the last
 * decision fails the small ones. They change at clk falling edges, while A
 * tracks or after B has sampled, whichever parity the divider starts in.
-* The control section sets centre to the balance once it has read it, in the
-* frame of the -1 mV step (+0.5 mV at the other parity). The steps up to that
-* frame are taken about zero. Centre changes mid-run, so it is rounded over 0.1 ns.
 vdelta delta 0 pwl(0 0
-+ 145.1n 0 145.2n 2m 165.1n 2m 165.2n -2m
-+ 185.1n -2m 185.2n 1m 205.1n 1m 205.2n -1m
-+ 225.1n -1m 225.2n 0.5m 245.1n 0.5m 245.2n -0.5m
-+ 265.1n -0.5m 265.2n 0.35m 285.1n 0.35m 285.2n -0.35m
-+ 305.1n -0.35m 305.2n 0.25m 325.1n 0.25m 325.2n -0.25m)
-vcentre centre_set 0 0
-rcentre centre_set centre 100
-ccentre centre 0 1p
++ 145.1n 0 145.2n {balance+2m} 165.1n {balance+2m} 165.2n {balance-2m}
++ 185.1n {balance-2m} 185.2n {balance+1m} 205.1n {balance+1m} 205.2n {balance-1m}
++ 225.1n {balance-1m} 225.2n {balance+0.5m} 245.1n {balance+0.5m} 245.2n {balance-0.5m}
++ 265.1n {balance-0.5m} 265.2n {balance+0.35m} 285.1n {balance+0.35m} 285.2n {balance-0.35m}
++ 305.1n {balance-0.35m} 305.2n {balance+0.25m} 325.1n {balance+0.25m} 325.2n {balance-0.25m})
 
 * Input driver, 25 ohm per side around the vcm port
 * A's track phase gates the extra input, so A always samples exactly +FS.
-bdiff vdiff 0 v = {fs_level} + (v(delta) + v(centre))*max(0, min(1, 1 - v(xdut.trka)/{vdd}))
+bdiff vdiff 0 v = {fs_level} + {stepping}*v(delta)*max(0, min(1, 1 - v(xdut.trka)/{vdd}))
 bdrvp drvp 0 v = v(vcm) + v(vdiff)/2
 bdrvn drvn 0 v = v(vcm) - v(vdiff)/2
 rsp drvp vinp 25
@@ -60,20 +54,21 @@ set wr_singlescale
 set wr_vecnames
 let half = supply/2
 let high = 0.8*supply
-save voutp voutn cmp clk_cal delta xdut.az xdut.strobe
-+ xdut.xcmp.out1p xdut.xcmp.out1n xdut.xcmp.out2p xdut.xcmp.out2n
 
-* Find the balance
+* Find the balance with no extra input
 * The gain difference of the channels at code 32 moves with the corner and the
 * memory of the core, so the steps are centred on the difference the comparator
-* itself sees: B's held output at the strobe minus A's at the auto-zero opening,
-* less the step that B sampled. The held outputs drift by about 1 mV until near
-* 230 ns, so the balance is read in the first frame whose auto-zero opens after
-* 225 ns. The calibration clock's divider can start in either parity, which puts
-* that frame's strobe near 236 ns or 246 ns. The run pauses just after that
-* strobe to set the centre, then goes on.
+* itself sees: B's held output at the strobe minus A's at the auto-zero opening.
+* The held outputs drift by about 1 mV until near 230 ns, so the balance is read
+* in the first frame whose auto-zero opens after 225 ns, and the large steps come
+* first. The calibration clock's divider can start in either parity, which puts
+* that frame's strobe near 236 ns or 246 ns. The probe stops just after that
+* strobe, and t_probe only bounds it.
+* The steps start at 145 ns, before the balance can be read in the same run, so
+* the probe is a transient of its own.
+save voutp voutn xdut.az xdut.strobe
 stop when time > 225e-9 when v(xdut.az) > $&half
-tran 20p $&t_stop 0 0.1n uic
+tran 20p $&t_probe 0 0.1n uic
 delete all
 stop when v(xdut.az) < $&half
 resume
@@ -87,16 +82,17 @@ meas tran a_p find v(voutp) at=$&t_open
 meas tran a_n find v(voutn) at=$&t_open
 meas tran b_p find v(voutp) at=$&t_strobe
 meas tran b_n find v(voutn) at=$&t_strobe
-* Read B's step 1.2 ns after its sampling instant, at least 1 ns before the step changes
-let t_sampled = t_strobe - 12n
-meas tran b_step find v(delta) at=$&t_sampled
-let seen = b_p - b_n - a_p + a_n - b_step
+let seen = b_p - b_n - a_p + a_n
 echo "comparator: B minus A with no extra input $&seen V"
 
-* Run the rest of the steps around it
-let balance = -seen
-alter vcentre dc = $&balance
-resume
+* Run the steps around it
+let centre = -seen
+alterparam balance = $&centre
+alterparam stepping = 1
+reset
+save voutp voutn cmp clk_cal xdut.az xdut.strobe
++ xdut.xcmp.out1p xdut.xcmp.out1n xdut.xcmp.out2p xdut.xcmp.out2n
+tran 20p $&t_stop 0 0.1n uic
 wrdata comparator.txt voutp voutn cmp clk_cal xdut.az xdut.strobe
 + xdut.xcmp.out1p xdut.xcmp.out1n xdut.xcmp.out2p xdut.xcmp.out2n
 .endc
