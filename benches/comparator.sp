@@ -53,6 +53,7 @@ ccmp cmp 0 15f
 set wr_singlescale
 set wr_vecnames
 let half = supply/2
+let high = 0.8*supply
 
 * Find the balance with no extra input
 * The gain difference of the channels at code 32 moves with the corner and the
@@ -61,9 +62,20 @@ let half = supply/2
 * The held outputs drift by about 1 mV until near 230 ns, so the balance is read
 * in the first frame whose auto-zero opens after 225 ns, and the large steps come
 * first. The calibration clock's divider can start in either parity, which puts
-* that frame's strobe near 236 ns or 246 ns, and the probe runs past both.
+* that frame's strobe near 236 ns or 246 ns. The probe stops just after that
+* strobe, and t_probe only bounds it.
+* The steps start at 145 ns, before the balance can be read in the same run, so
+* the probe is a transient of its own.
 save voutp voutn xdut.az xdut.strobe
+stop when time > 225e-9 when v(xdut.az) > $&half
 tran 20p $&t_probe 0 0.1n uic
+delete all
+stop when v(xdut.az) < $&half
+resume
+delete all
+stop when v(xdut.strobe) > $&high
+resume
+delete all
 meas tran t_open when v(xdut.az)=$&half fall=1 td=225n
 meas tran t_strobe when v(xdut.strobe)=$&half rise=1 td=$&t_open
 meas tran a_p find v(voutp) at=$&t_open
