@@ -95,5 +95,8 @@ save voutp voutn cmp clk_cal xdut.az xdut.strobe
 tran 20p $&t_stop 0 0.1n uic
 wrdata comparator.txt voutp voutn cmp clk_cal xdut.az xdut.strobe
 + xdut.xcmp.out1p xdut.xcmp.out1n xdut.xcmp.out2p xdut.xcmp.out2n
+
+* Report the CPU time of the run
+rusage time
 .endc
 .end

@@ -500,5 +500,8 @@ echo "boost_p_pm_deg = $&pm_bp"
 alterparam bni=0
 alterparam bpi=0
 
+
+* Report the CPU time of the run
+rusage time
 .endc
 .end

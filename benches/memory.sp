@@ -53,5 +53,8 @@ save vdiff next_a next_b nsa_ip nsa_tp nsa_in nsa_tn nsb_ip nsb_tp nsb_in nsb_tn
 tran 20p $&t_stop 0 0.1n uic
 linearize vdiff next_a next_b nsa_ip nsa_tp nsa_in nsa_tn nsb_ip nsb_tp nsb_in nsb_tn
 wrdata memory.txt vdiff next_a next_b nsa_ip nsa_tp nsa_in nsa_tn nsb_ip nsb_tp nsb_in nsb_tn
+
+* Report the CPU time of the run
+rusage time
 .endc
 .end

@@ -98,5 +98,8 @@ let snr_db = 10*log10(0.125/(noise2.track_v2 + hold_v2))
 echo "track_noise_uv = $&track_uv"
 echo "hold_noise_uv = $&hold_uv"
 echo "snr_db = $&snr_db"
+
+* Report the CPU time of the run
+rusage time
 .endc
 .end

@@ -9,7 +9,9 @@
 * The clock starts 120 ns ahead of it, enough for the switched-capacitor nodes:
 * starting it at 180 ns instead of 120 ns moved x_cm_v by 0.3 mV, at 200 ns by
 * 3 mV. Move t_clock in whole frames (20 ns), or the other channel holds at t_step.
-.param fs_level=0.5 t_clock=180n t_step=300n t_stop=350n
+* The track rise after the stretched hold comes 4.95 ns after the clock falls at
+* ss_hot, so the run goes 6 ns past it for the t_b measure.
+.param fs_level=0.5 t_clock=180n t_step=300n t_stop=356n
 .csparam t_step={t_step} t_stop={t_stop} supply={vdd}
 
 * Supplies
@@ -146,5 +148,8 @@ echo "cm_lead_min_ps = $&cm_lead_min_ps"
 echo "cm_lead_max_ps = $&cm_lead_max_ps"
 echo "steer_lag_min_ps = $&steer_lag_min_ps"
 echo "steer_lag_max_ps = $&steer_lag_max_ps"
+
+* Report the CPU time of the run
+rusage time
 .endc
 .end

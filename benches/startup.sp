@@ -106,5 +106,8 @@ let tout = time*(out gt 0)
 let start_100 = (vecmax(tout) - 100n)*1e6
 let start_100 = (start_100 + abs(start_100))/2
 echo "start_100ns_us = $&start_100"
+
+* Report the CPU time of the run
+rusage time
 .endc
 .end
