@@ -422,8 +422,11 @@ top testbench and the other testbenches of CI phase by phase.
        their rows need.
      - high
      - The core configuration is pinned to one CPU beside the main one. The
-       comparator testbench runs in one transient, the sampling, settle and
-       memory testbenches start their clocks later and simulate less, and the
-       top testbench's trimmed windows follow cal_done. KLU was tried on the
-       top testbench and not kept (see the design failures).
+       sampling and settle testbenches start their clocks later, the
+       comparator's probe stops just after its strobe, and the top testbench's
+       trimmed windows follow cal_done. One transient for the comparator, a
+       shorter memory testbench and KLU on the top testbench were tried and
+       not kept (see the design failures). CI still takes longer than 75
+       minutes, because the eight top runs alone need about 70 minutes on
+       8 cores.
      - CI wall time and each testbench's CPU minutes in the README.

@@ -477,3 +477,46 @@ A KLU run of the top testbench at tt took 3649 s of CPU against 4103 s for the
 Sparse run of the same deck, started together, but its SFDR read 69.13 dB
 against 68.41 dB and its held samples differed by up to 0.33 mV (0.06 mV rms).
 That is outside 0.5 dB and 0.1 mV, so the Sparse solver is kept.
+
+Comparator testbench in one transient
+-------------------------------------
+
+The comparator testbench finds the balance in a probe transient, then reruns
+from zero with its steps centred on it. A single transient that paused after
+the probe frame (``stop``, ``alter``, ``resume``) took 375 s of CPU at tt
+against 561 s, but its first steps, from 145 ns, come before the balance is read
+at about 236 ns, so they are not centred. At tt it still made 3 wrong decisions
+of 8, with the threshold at -1.28 mV against -1.01 mV. At ss_hot it made 2
+wrong against 5, because the balance read there, +4.7 mV, makes the first pairs
+one-sided. The two transients are kept, and the probe now stops just after its
+strobe (about 237 ns, was 250 ns).
+
+The same runs show that the balance read at 236 ns is itself taken during the
+start-up. At ss_hot the held outputs after 276 ns balance near 0 mV, so most of
+the -5.0 mV threshold listed at ss_hot is the testbench reading the balance too
+early. With every step after the balance read (a trial, not kept), tt made no
+wrong decision of 8. This is left for the comparator's own rework.
+
+Slow tail of vcmx
+-----------------
+
+After the bias start-up vcmx settles with a time constant of about 43 ns,
+whether the clock runs or not, and at 300 ns it is still 5 mV below its final
+value. The held offsets follow it, so no offset window can move earlier. The
+sampling and settle testbenches therefore keep their windows and start their
+clocks later (160 ns and 180 ns, was 120 ns), at least 120 ns before the first
+window, which the switched-capacitor nodes need. A start that is no whole number
+of frames earlier than the window makes the other channel hold there. The memory
+testbench keeps its clock from 120 ns, because a start at 160 ns moved its
+sine-fit figures by more than a no-op change of the deck does. Not traced
+further.
+
+Numerical noise in the timing figures
+-------------------------------------
+
+A change of the sampling and memory testbenches that alters nothing physical (an
+extra breakpoint in the supply ramp at 50 ns) moved the sampling delays by 0.30
+and 0.24 ps and gain_step_hf by 0.03%, about a third of the skew row's 1 ps
+limit and more than half of gain_step_hf's 0.05%. The held samples carry about
+0.6 ps of timing jitter from the time step control. Figures that differ by less
+than that between two runs are not told apart.
