@@ -163,13 +163,13 @@ xsta_n1 sta_b dl4 sta_m vss sg13_hv_nmos w=6u l=0.6u ; NAND
 xsta_n2 sta_m a2 vss vss sg13_hv_nmos w=6u l=0.6u
 xsta_p1 sta_b dl4 vdd vdd sg13_hv_pmos w=18u l=0.5u ng=2 ; its gate load on dl4 also widens the cm lead
 xsta_p2 sta_b a2 vdd vdd sg13_hv_pmos w=2u l=0.5u ; qualifier settles 1 ns ahead
-xsta_n sta sta_b vss vss sg13_hv_nmos w=36u l=0.6u ng=6 ; steering lag 142 ps at ff_cold, 281 ps at ss_hot on the extracted core
+xsta_n sta sta_b vss vss sg13_hv_nmos w=24u l=0.6u ng=4 ; steering lag 117 ps at ff_cold, 288 ps at ss_hot
 xsta_p sta sta_b vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2
 xstb_n1 stb_b dl4 stb_m vss sg13_hv_nmos w=6u l=0.6u ; same as sta
 xstb_n2 stb_m b2 vss vss sg13_hv_nmos w=6u l=0.6u
 xstb_p1 stb_b dl4 vdd vdd sg13_hv_pmos w=18u l=0.5u ng=2
 xstb_p2 stb_b b2 vdd vdd sg13_hv_pmos w=2u l=0.5u
-xstb_n stb stb_b vss vss sg13_hv_nmos w=36u l=0.6u ng=6
+xstb_n stb stb_b vss vss sg13_hv_nmos w=24u l=0.6u ng=4
 xstb_p stb stb_b vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2
 
 * comparator phases
