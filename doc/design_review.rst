@@ -377,8 +377,8 @@ top testbench and the other testbenches of CI phase by phase.
        bands where A's and B's crossings have equal lengths and neighbours.
      - The coupling table of the extraction (every A net within 0.01 fF of
        its B image). Row ``offset_difference_nominal`` on the sampling
-       testbench at every corner, and the memory testbench, both on the
-       extracted core.
+       testbench on the extracted core, met at every corner in the CI
+       rehearsal of commit 19e9fa8 (-0.032 to +0.005 mV).
    * - T2
      - The drawn top plates carry 60 to 70 fF of wiring and xp and xn about
        80 fF, against the 15 and 20 fF the schematic estimated, so every
@@ -388,8 +388,8 @@ top testbench and the other testbenches of CI phase by phase.
        extracted core. The estimated loads of the schematic blocks where they
        meet the core are raised from the extraction (bottom plates 50 fF,
        inputs 100 fF, outputs 50 fF).
-     - The README's results, with the last schematic run beside the extracted
-       one.
+     - The README's results: the CI rehearsal of commit 19e9fa8 (extracted
+       core) beside that of commit 07953eb (schematic core).
    * - T3
      - The CMFB's banks coupled 4.1 and 4.3 fF to xp and xn, an estimated
        0.2% of memory of the other channel, of opposite sign in A and B.
@@ -397,14 +397,17 @@ top testbench and the other testbenches of CI phase by phase.
      - The banks are mirror images under the summing switches, away from the
        axis bundle. Their nodes couple nothing to xp and xn in the extraction.
      - Rows ``memory_a``, ``memory_b`` and ``gain_step_hf`` on the extracted
-       core.
+       core, still open in the CI rehearsal of commit 19e9fa8: -0.004%,
+       -0.058% and -0.010% at tt, but up to -0.353%, -0.602% and 0.555% at the
+       other corners, so the channels' memory has another cause there.
    * - T4
      - The layout script was 509 lines, about half of it a general netlist
        flattener, a pairing heuristic and a track allocator.
      - medium
      - A script for this core alone (326 lines) with hand-placed rows, tracks
        and trunks, drawing the half once.
-     - DRC and LVS of the core configuration.
+     - DRC and LVS of the core configuration, passed in the CI rehearsal of
+       commit 19e9fa8 (0 errors, netgen match).
    * - T5
      - The comparator's threshold grows with the held level (-1.01, 0 and
        +0.93 mV at +FS, zero and -FS at tt), because its input capacitors still
@@ -423,10 +426,15 @@ top testbench and the other testbenches of CI phase by phase.
      - high
      - The core configuration is pinned to one CPU beside the main one. The
        sampling and settle testbenches start their clocks later, the
-       comparator's probe stops just after its strobe, and the top testbench's
-       trimmed windows follow cal_done. One transient for the comparator, a
-       shorter memory testbench and KLU on the top testbench were tried and
-       not kept (see the design failures). CI still takes longer than 75
-       minutes, because the eight top runs alone need about 70 minutes on
-       8 cores.
-     - CI wall time and each testbench's CPU minutes in the README.
+       comparator's probe stops just after its strobe, the top testbench's
+       trimmed windows follow cal_done, and the memory and comparator rows
+       come before the sampling rows, so that their long runs start first.
+       One transient for the comparator, a shorter memory testbench and KLU
+       on the top testbench were tried and not kept (see the design
+       failures). Not closed: the rehearsal of commit 19e9fa8 took 80.9
+       minutes, and its simulations took about 608 CPU minutes, which 8 cores
+       cannot finish in under 76 minutes. A rehearsal of the same simulations
+       5 minutes later took 49.4 minutes, with 1.6 times less CPU for the same
+       work. The top runs, 62% of the CPU, must take less.
+     - CI wall time and each testbench's CPU minutes in the README, from the
+       CI rehearsal of commit 19e9fa8.

@@ -520,3 +520,43 @@ and 0.24 ps and gain_step_hf by 0.03%, about a third of the skew row's 1 ps
 limit and more than half of gain_step_hf's 0.05%. The held samples carry about
 0.6 ps of timing jitter from the time step control. Figures that differ by less
 than that between two runs are not told apart.
+
+Steering lag over its bound on the mirrored core
+------------------------------------------------
+
+In the CI rehearsal of commit 19e9fa8 the steering switches opened 304.1 ps
+after the sampling switch at ss_hot on the extracted core, over the 300 ps of
+row steer_lag_max (288 ps on the schematic core). The mirrored drawing runs each
+steering clock beside its complement and through a jog band, so sta and stb
+carry more wiring than the schematic estimated.
+
+A first attempt widened the final NMOS of each steering driver in clock_gen from
+24 to 36 um (commit f7dfa74). In the CI rehearsal of that commit the lag was
+280.7 ps at ss_hot and 142.3 ps at ff_cold (row steer_lag needs 100 ps), but
+calibration at tt ended at code 29 instead of 30, gain_mismatch rose from 0.136%
+to 0.185%, and SFDR at tt fell from 69.6 to 65.2 dB, under the 66 dB of row
+sfdr_typ. At ff_cold and on mismatch sample 4 calibration also ended one code
+higher, and SFDR there moved by -0.7 and +1.4 dB. The last trim decision at
+tt is that close to the comparator's threshold (T5 of the design review), so
+the driver is back at 24 um and steer_lag_max stands in the pending list until
+the comparator settles.
+
+CI over 75 minutes
+------------------
+
+The CI rehearsal of commit 19e9fa8 took 80.9 minutes (4856 s) on 8 cores. Its
+main configuration's simulations took 591 CPU minutes (ngspice rusage): the
+eight top runs 366, the 24 sampling runs 123, memory 47, comparator 43, settle
+12 and the rest 1. The core configuration added about 17 (its settle runs 12.6,
+DRC about 4). However the runs are ordered, 8 cores cannot finish 608 CPU
+minutes in less than 76 minutes, so no schedule brings that run under 75
+minutes; the simulations themselves must take less CPU. The top runs are 62% of
+it.
+
+The rehearsal of commit f7dfa74, started 5 minutes after that one ended on the
+same machine, took 49.4 minutes (2961 s), although a ``make sim`` run shared the
+cores for its first 29 minutes. Its simulations took 361 CPU minutes, and the
+top run at tt 1753 s against 2784 s. The two commits differ in two transistor
+widths, so the same work cost 1.6 times the CPU time during the first
+rehearsal, for a reason that cannot be seen from inside the machine. By these
+two runs CI takes 49 to 81 minutes here. Not mended in this landing.

@@ -25,61 +25,68 @@ decisions for each bit.
 
 ## Results
 
-Every figure below comes from the clean-clone CI rehearsal of this commit on
-this machine (`.ci/run`, 2026-12-21), unless a row names another run. The main
-configuration simulates the schematic core with its estimated wire loads. The
-extracted column holds what the core configuration simulates on the drawn core,
-extracted with capacitance only and its fingers merged. No other testbench has
-run on the extracted core yet (see Layout).
+Every figure below comes from a clean-clone CI rehearsal on this machine
+(`.ci/run`, 2026-12-21). The extracted columns are from the rehearsal of commit
+19e9fa8. There every testbench of the main configuration simulates the drawn
+core, extracted with capacitance only and its parallel fingers merged, and the
+blocks that have no layout yet (bias_gen, clock_gen, the bootstrap switches,
+trim_array, the comparator and the level shifters) from their schematics with
+estimated wire loads. The schematic columns are from the rehearsal of commit
+07953eb, the last whose testbenches simulated the schematic core. The loops and
+startup testbenches simulate blocks without layout on their own (the OTA with
+its boosters and CMFB, the comparator preamplifier, bias_gen), so both of their
+columns hold schematic figures.
 
 The four corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V,
 -40 C) and ff_cold (3.6 V, -40 C). Mismatch rows run at tt on fixed seeds. Rows
 marked open stand in `signoff/pending` with their reason.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Samples | Bench | Status |
-|---|---|---|---|---|---|---|---|---|
-| sfdr_typ | at least 66 dB | 68.4 | | | | | top | met |
-| sfdr | at least 60 dB | 68.4 | 51.6 | 50.8 | 48.5 | | top | open |
-| sfdr_stretch (stretch) | 70 dB | 68.4 | | | | | top | not met, gates nothing |
-| spur_mismatch | at most -63 dBc | | | | | -64.9, -51.0, -52.9, -72.0 | top | open |
-| tone_half_mismatch (own) | at most -63 dBc | | | | | -61.8, -48.2, -52.5, -69.4 | top | open |
-| cal_cycles_mismatch | at most 128 | 82 | 82 | 82 | 82 | 82 on each | top | met |
-| gain_mismatch | at most 0.1% | 0.147 | 0.502 | 0.559 | 0.001 | | top | open |
-| gain_mismatch_mismatch | at most 0.1% | | | | | 0.158, 0.666, 0.596, 0.137 | top | open |
-| final trim code (reported) | | 30 | 21 | 18 | 40 | 30, 19, 21, 31 | top | |
-| gain_mismatch_untrimmed (reported) | | 0.699 | 0.087 | 0.006 | 0.423 | 0.866, 0.158, 0.654, 0.649 | top | |
-| power | at most 20 mW | 18.86 | | | | | top | met |
-| trim_step (own) | 0.4 to 1.2% | 0.551 | 0.741 | 0.542 | 0.784 | | top | met |
-| settle, schematic | at most 8 ns | 4.02 | 6.17 | 4.58 | 2.79 | | settle | met |
-| settle, extracted core | at most 8 ns | 4.28 | 5.85 | 4.95 | 3.09 | | settle of cotter_core | met |
-| ota_pm | at least 60 deg | 82.8 | 78.9 | 79.9 | 85.1 | | loops | met |
-| boost_n_pm | at least 45 deg | 59.1 | 61.0 | 59.9 | 58.1 | | loops | met |
-| boost_p_pm | at least 45 deg | 80.0 | 80.7 | 79.9 | 79.8 | | loops | met |
-| cmfb_pm | at least 45 deg | 88.9 | 85.9 | 86.8 | 92.0 | | loops | met |
-| preamp_pm | at least 45 deg | 75.2 | 77.1 | 77.6 | 74.9 | | loops | met |
-| bias_startup | at most 2 us | 0 | 0 | 0.001 | 0 | | startup | met |
-| snr_estimate (an estimate from .noise) | at least 62 dB | 66.1 | 65.7 | 67.8 | 67.7 | | noise | met |
-| x_window (own) | at least 100 mV | 160 | 123 | 292 | 173 | | loops | met |
-| swing_margin (own) | at least 150 mV | 216 | 169 | 229 | 204 | | loops | met |
-| clock_order (own) | at least 200 ps | 308 | 410 | 325 | 234 | | settle | met |
-| nonoverlap (own) | at least 300 ps | 622 | 903 | 634 | 418 | | settle | met |
-| steer_lag (own) | at least 100 ps | 196 | 287 | 204 | 118 | | settle | met |
-| steer_lag_max (own) | at most 300 ps | 197 | 288 | 205 | 118 | | settle | met |
-| cm_lead (own) | at least 100 ps | 194 | 288 | 212 | 124 | | settle | met |
-| cm_lead_max (own) | at most 300 ps | 194 | 288 | 212 | 124 | | settle | met |
-| offset_difference (own) | at most 0.1 mV, one sigma | | | | | 2.26 over 20 | sampling | open |
-| skew (own) | at most 1 ps, one sigma | | | | | 0.94 over 20, mean +0.82 | sampling | met |
-| memory_a (own) | -0.02 to 0.02% | 0.137 | -0.151 | -0.121 | -0.079 | | memory | open |
-| memory_b (own) | -0.02 to 0.02% | 0.088 | -0.055 | -0.011 | -0.466 | | memory | open |
-| gain_step_hf (own) | -0.05 to 0.05% | 0.120 | -0.188 | -0.332 | 0.727 | | memory | open |
-| comparator_sign (own) | 0 wrong | 3 | 5 | 4 | 0 | | comparator | open |
-| comparator_sign_mismatch (own) | 0 wrong | | | | | 2, 1, 2, 1 | comparator | open |
-The spectrum of the top testbench at tt, from the CI rehearsal, is in
-`doc/spectrum_tt.png`, drawn by `benches/plot_spectrum.py` from the run's
-record. The largest spur is the alias of the channels' gain difference at
-fs/2 minus fin, because calibration stops at code 30 (see the comparator in
-`doc/design_review.rst`). The model, the logic bench and flow and the planted
-faults are not built yet, so their rows are open too.
+| Row | Limit | Extracted core, rehearsal of 19e9fa8: tt / ss_hot / ss_cold / ff_cold | Extracted core: samples | Schematic core, rehearsal of 07953eb: tt / ss_hot / ss_cold / ff_cold | Schematic core: samples | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| sfdr_typ | at least 66 dB | 69.6 at tt |  | 68.4 at tt |  | top | met |
+| sfdr | at least 60 dB | 69.6 / 51.7 / 49.7 / 49.9 |  | 68.4 / 51.6 / 50.8 / 48.5 |  | top | open |
+| sfdr_stretch (stretch) | 70 dB | 69.6 at tt |  | 68.4 at tt |  | top | not met, gates nothing |
+| spur_mismatch | at most -63 dBc |  | -65.7, -60.3, -46.3, -57.5 |  | -64.9, -51.0, -52.9, -72.0 | top | open |
+| tone_half_mismatch (own) | at most -63 dBc |  | -73.1, -85.7, -44.3, -57.2 |  | -61.8, -48.2, -52.5, -69.4 | top | open |
+| cal_cycles_mismatch | at most 128 | 82 / 82 / 82 / 82 | 82, 82, 82, 82 | 82 / 82 / 82 / 82 | 82 on each | top | met |
+| gain_mismatch | at most 0.1% | 0.136 / 0.496 / 0.615 / 0.053 |  | 0.147 / 0.502 / 0.559 / 0.001 |  | top | open |
+| gain_mismatch_mismatch | at most 0.1% |  | 0.145, 0.285, 1.102, 0.403 |  | 0.158, 0.666, 0.596, 0.137 | top | open |
+| final trim code (reported) |  | 30 / 21 / 16 / 38 | 30, 27, 10, 25 | 30 / 21 / 18 / 40 | 30, 19, 21, 31 | top | reported |
+| gain_mismatch_untrimmed (reported) |  | 0.143 / 0.267 / 0.410 / 0.351 | 0.173, 0.153, 0.169, 0.206 | 0.699 / 0.087 / 0.006 / 0.423 | 0.866, 0.158, 0.654, 0.649 | top | reported |
+| power | at most 20 mW | 19.03 at tt |  | 18.86 at tt |  | top | met |
+| trim_step (own) | 0.4 to 1.2% | 0.557 / 0.739 / 0.543 / 0.790 |  | 0.551 / 0.741 / 0.542 / 0.784 |  | top | met |
+| settle | at most 8 ns | 4.09 / 6.23 / 4.70 / 2.96 |  | 4.02 / 6.17 / 4.58 / 2.79 |  | settle | met |
+| ota_pm | at least 60 deg | 82.8 / 78.9 / 79.9 / 85.1 |  | 82.8 / 78.9 / 79.9 / 85.1 |  | loops | met |
+| boost_n_pm | at least 45 deg | 59.1 / 61.0 / 59.9 / 58.1 |  | 59.1 / 61.0 / 59.9 / 58.1 |  | loops | met |
+| boost_p_pm | at least 45 deg | 80.0 / 80.7 / 79.9 / 79.8 |  | 80.0 / 80.7 / 79.9 / 79.8 |  | loops | met |
+| cmfb_pm | at least 45 deg | 88.9 / 85.9 / 86.8 / 92.0 |  | 88.9 / 85.9 / 86.8 / 92.0 |  | loops | met |
+| preamp_pm | at least 45 deg | 75.2 / 77.1 / 77.6 / 74.9 |  | 75.2 / 77.1 / 77.6 / 74.9 |  | loops | met |
+| bias_startup | at most 2 us | 0.000 / 0.000 / 0.001 / 0.000 |  | 0 / 0 / 0.001 / 0 |  | startup | met |
+| snr_estimate (an estimate from .noise) | at least 62 dB | 67.6 / 66.7 / 68.8 / 68.7 |  | 66.1 / 65.7 / 67.8 / 67.7 |  | noise | met |
+| x_window (own) | at least 100 mV | 160 / 123 / 292 / 173 |  | 160 / 123 / 292 / 173 |  | loops | met |
+| swing_margin (own) | at least 150 mV | 216 / 169 / 229 / 204 |  | 216 / 169 / 229 / 204 |  | loops | met |
+| clock_order (own) | at least 200 ps | 339 / 467 / 348 / 251 |  | 308 / 410 / 325 / 234 |  | settle | met |
+| nonoverlap (own) | at least 300 ps | 640 / 917 / 638 / 431 |  | 622 / 903 / 634 / 418 |  | settle | met |
+| steer_lag (own) | at least 100 ps | 221 / 304 / 225 / 160 |  | 196 / 287 / 204 / 118 |  | settle | met |
+| steer_lag_max (own) | at most 300 ps | 222 / 304 / 226 / 160 |  | 197 / 288 / 205 / 118 |  | settle | open |
+| cm_lead (own) | at least 100 ps | 208 / 296 / 223 / 146 |  | 194 / 288 / 212 / 124 |  | settle | met |
+| cm_lead_max (own) | at most 300 ps | 209 / 297 / 224 / 146 |  | 194 / 288 / 212 / 124 |  | settle | met |
+| offset_difference (own) | at most 0.1 mV, one sigma |  | 1.82 over 20, mean +0.59 |  | 2.26 over 20 | sampling | open |
+| offset_difference_nominal (own) | -0.25 to 0.25 mV | -0.032 / 0.002 / 0.005 / -0.013 |  |  |  | sampling | met |
+| skew (own) | at most 1 ps, one sigma |  | 0.91 over 20, mean +1.17 |  | 0.94 over 20, mean +0.82 | sampling | met |
+| memory_a (own) | -0.02 to 0.02% | -0.004 / -0.215 / -0.353 / -0.258 |  | 0.137 / -0.151 / -0.121 / -0.079 |  | memory | open |
+| memory_b (own) | -0.02 to 0.02% | -0.058 / -0.256 / -0.150 / -0.602 |  | 0.088 / -0.055 / -0.011 / -0.466 |  | memory | open |
+| gain_step_hf (own) | -0.05 to 0.05% | -0.010 / 0.123 / -0.492 / 0.555 |  | 0.120 / -0.188 / -0.332 / 0.727 |  | memory | open |
+| comparator_sign (own) | 0 wrong | 2 / 2 / 5 / 0 |  | 3 / 5 / 4 / 0 |  | comparator | open |
+| comparator_sign_mismatch (own) | 0 wrong |  | 1, 3, 4, 2 |  | 2, 1, 2, 1 | comparator | open |
+
+The spectrum of the top testbench at tt, from the CI rehearsal of 19e9fa8 on
+the extracted core, is in `doc/spectrum_tt.png`, drawn by
+`benches/plot_spectrum.py` from the run's record. The largest spur is the alias
+of the channels' gain difference at fs/2 minus fin, because calibration stops
+at code 30 (T5 in the design review, section "Review of the third landing").
+The model, the logic bench and flow and the planted faults are not built yet,
+so their rows are open too.
 
 ![Spectrum at tt](doc/spectrum_tt.png)
 
@@ -104,16 +111,30 @@ LVS, extraction (capacitance only) and the settle testbench on the extracted
 core. The extraction lists every gate finger as a device, 583 in all, which made
 the testbenches run 2.2 times longer than on the schematic, so
 `layout/merge_fingers.py` merges the parallel fingers into 103 devices first
-(`make merged`), and the configuration signs off on that netlist. In a
-`signoff run` of the mirrored core the extracted core settled in 4.05, 6.16,
-4.66 and 2.93 ns at tt, ss_hot, ss_cold and ff_cold.
+(`make merged`). Both configurations simulate that netlist. In the CI rehearsal
+of commit 19e9fa8 the core configuration passed (DRC 0 errors, LVS match) and
+the extracted core settled in 4.09, 6.23, 4.70 and 2.96 ns at tt, ss_hot,
+ss_cold and ff_cold.
 
-The main configuration still simulates the schematic core with its estimated
-wire loads. The first drawing coupled A's and B's top plates and steering clocks
-unequally, and with its merged extracted core the memory testbench at tt read
-channel offsets of +11.6 and -10.0 mV (`doc/failures.rst`). In the extraction of
-the mirrored core every coupling of an A net matches that of its B image within
-0.01 fF, but the memory testbench has not run on it yet.
+The first drawing routed A's and B's wiring with a track allocator that stacked
+each A net and its B image with A always below B, and with its extracted core
+the memory testbench at tt read channel offsets of +11.6 and -10.0 mV (design
+failures, "Drawn wiring shifted instead of mirrored"). In the extraction of the
+mirrored core every coupling of an A net matches that of its B image within
+0.01 fF, and in the CI rehearsal of 19e9fa8 the channels' offset difference
+without mismatch was -0.032 to +0.005 mV over the four corners (row
+offset_difference_nominal). The couplings that set the channel offsets are
+these (fF, A net against X, then B net against X's image):
+
+| A net / B net | xp or xn | gp or gn | vss | own steering clock | own steering clock's complement | other channel's steering clock |
+|---|---|---|---|---|---|---|
+| tap / tbp | 5.302 / 5.302 | 11.132 / 11.132 | 27.832 / 27.832 | 3.092 / 3.092 | 2.746 / 2.746 | 0.154 / 0.154 |
+| tan / tbn | 5.241 / 5.241 | 11.395 / 11.395 | 32.976 / 32.976 | 3.065 / 3.065 | 2.864 / 2.864 | 0.055 / 0.055 |
+| suma / sumb | 1.481 / 1.490 | 0 / 0 | 20.194 / 20.193 | | | |
+
+The CMFB's bank nodes couple nothing to xp and xn (4.1 and 4.3 fF in the first
+drawing). The shared nets are heavier than before, because they run past the
+CMFB rows: xp and xn carry 117 and 130 fF of wiring, outp and outn about 300 fF.
 
 ![sha_core layout](doc/sha_core_layout.png)
 
@@ -122,10 +143,10 @@ the mirrored core every coupling of an A net matches that of its B image within
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code
 models and d_cosim, Icarus Verilog 13, KLayout (the core's layout script and
 DRC), Magic and netgen (LVS and extraction, run by the sign-off), GNU make,
-Python 3.11 and the sign-off command `signoff`. The project does not contain or test `signoff`. It is the
-project's sign-off, and its last line is its verdict: only `SIGNOFF PASS` is
-signed off, while `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`.
+Python 3.11 and the sign-off command `signoff`, a tool the project needs. The
+project does not contain or test `signoff`. It is the project's sign-off, and
+its last line is its verdict: only `SIGNOFF PASS` is signed off, while
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Two commands do all set-up on a fresh machine. The first runs the main
 simulation, the top testbench at the typical corner, and writes its spectrum to
@@ -137,28 +158,59 @@ make sim
 make test
 ```
 
-Both install the Python packages of `requirements.txt` with pip and compile
-`rtl/cal_fsm.sv` for ngspice's d_cosim first. The top testbench is the long one.
-It simulates 2.79 us of the whole circuit with `set xtrtol=40`, because any
-XSPICE device otherwise makes ngspice cut trtol to 1 and run three times longer.
-In the clean-clone CI rehearsal of 2026-12-21 the top run at tt took 4339 s for
-95,787 time points (26,548 rejected) and 387,036 iterations, with all eight top
-runs and, for its first 15 minutes, the core configuration sharing the 8 cores
-(ngspice rusage in its log). A `signoff sim` run of the previous netlists, with
-other runs on the machine for its first 12 minutes, took 3567 s, so expect
-`make sim` to take about an hour. The bench
-allows 80 minutes.
+Both install the Python packages of `requirements.txt` with pip, compile
+`rtl/cal_fsm.sv` for ngspice's d_cosim, draw the core and build its merged
+extracted netlist first. `make sim` prints every row of the top testbench with
+its status and draws the spectrum even when a row is missed, and fails only
+when the run prints no figures or leaves no record. The top testbench is the
+long one. It simulates 2.73 us of the whole circuit with `set xtrtol=40`,
+because any XSPICE device otherwise makes ngspice cut trtol to 1 and run three
+times longer. In the CI rehearsal of commit 19e9fa8 the top run at tt took
+2784 s of CPU (ngspice rusage in its log) with the seven other top runs on the
+8 cores. A `make sim` on a fresh clone of commit 19e9fa8 with an empty HOME,
+with a CI rehearsal on the other cores, ended after 29.4 minutes (1764 s; 1749 s
+of CPU for the top run). It printed every row of the top testbench with its
+status, gain_mismatch and sfdr_stretch missed among them, drew the spectrum and
+exited 0. The bench allows 80 minutes.
 
-That rehearsal took 133 minutes (7997 s) of wall time on 8 cores, far over the 90 minutes
-CI should take. Its simulations' run times add up to about 1000 CPU minutes, of
-which the eight top runs took 575. The last CI run that landed took 110 minutes
-(6604 s). It needs 8 cores, because the eight top runs alone take over 8 CPU
-hours, and the sampling, comparator and memory benches follow them with about
-280 CPU minutes more.
+CI took 80.9 minutes (4856 s) of wall time on 8 cores in the clean-clone
+rehearsal of commit 19e9fa8. That is inside CI's limit of 120 minutes but over
+the 75 minutes that CI should take while parts of the specification are not
+built yet. Its simulations took about 608 CPU minutes, so 8 cores need at least
+76 minutes in any order. A rehearsal of commit f7dfa74, which differs only in
+two transistor widths of clock_gen (tried and reverted, see the design
+failures), started 5 minutes later on the same machine and took 49.4 minutes
+(2961 s), with 361 CPU minutes for the same simulations. The same work cost 1.6
+times the CPU in the first run, so CI takes 49 to 81 minutes here by these two
+runs. The top run at tt took 3982 s of CPU in the rehearsal of commit 5d66daf on
+an earlier machine of this kind.
+
+The two configurations run side by side, and the core configuration is pinned
+to CPU 0. In the rehearsal of 19e9fa8 it ended after 13.5 minutes, while the
+main configuration's top runs shared the other cores. A CI run with the two
+configurations one after the other was not made. Estimated from the parts of
+that run, side by side the core configuration's 17 CPU minutes cost the main
+one about 2 minutes of the 8 cores, and one after the other it would add its
+DRC and its settle runs, about 5 minutes on free cores. signoff starts the
+main configuration's runs in the order of its rows: the eight top runs, the
+settle, loops, startup and noise runs of the locked rows, then the memory and
+comparator runs, then the 24 sampling runs. Each testbench's CPU time in the
+rehearsal of 19e9fa8 (ngspice rusage):
+
+| Bench | Runs in CI | CPU minutes at tt | CPU minutes, all runs |
+|---|---|---|---|
+| top | 8 (4 corners, 4 mismatch samples) | 46.4 | 365.5 (38.9 to 50.3 a run) |
+| sampling | 24 (4 corners, 20 mismatch samples) | 4.6 | 122.5 |
+| memory | 4 | 11.2 | 47.2 |
+| comparator | 8 (4 corners, 4 mismatch samples) | 5.2 | 43.0 |
+| settle | 4, and 4 more in the core configuration | 2.7 | 12.4, and 12.6 |
+| loops | 4 | 0.1 | 0.4 |
+| noise | 4 | 0.1 | 0.2 |
+| startup | 4 | 0.01 | 0.03 |
 
 `make test` also draws the core and builds its merged extracted netlist
-(`make layout`, `make merged`). Two more targets run outside CI. `make plot` redraws `doc/sha_core_layout.png` from the drawn core, and
-`make crossed` runs the short testbenches at the crossed corners, two at a time
+(`make layout`, `make merged`). Two more targets run outside CI. `make plot`
+redraws `doc/sha_core_layout.png` from the drawn core, and `make crossed` runs the short testbenches at the crossed corners, two at a time
 (about 130 CPU minutes), and rewrites the table of the crossed-corner page in
 `doc/`.
 
