@@ -558,5 +558,7 @@ same machine, took 49.4 minutes (2961 s), although a ``make sim`` run shared the
 cores for its first 29 minutes. Its simulations took 361 CPU minutes, and the
 top run at tt 1753 s against 2784 s. The two commits differ in two transistor
 widths, so the same work cost 1.6 times the CPU time during the first
-rehearsal, for a reason that cannot be seen from inside the machine. By these
-two runs CI takes 49 to 81 minutes here. Not mended in this landing.
+rehearsal, for a reason that cannot be seen from inside the machine. A third
+run, of commit 0135a00 with the circuits of 19e9fa8, took 62.2 minutes (3732 s)
+and 445 CPU minutes. By these three runs CI takes 49 to 81 minutes here. Not
+mended in this landing.

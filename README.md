@@ -182,8 +182,12 @@ two transistor widths of clock_gen (tried and reverted, see the design
 failures), started 5 minutes later on the same machine and took 49.4 minutes
 (2961 s), with 361 CPU minutes for the same simulations. The same work cost 1.6
 times the CPU in the first run, so CI takes 49 to 81 minutes here by these two
-runs. The top run at tt took 3982 s of CPU in the rehearsal of commit 5d66daf on
-an earlier machine of this kind.
+runs. A third clean-clone run, of commit 0135a00 (the same circuits, testbenches
+and pending list), took 62.2 minutes (3732 s) with 445 CPU minutes of
+simulation in the main configuration, and ended with `SIGNOFF OPEN` for cotter
+and `SIGNOFF PASS` for cotter_core, the lock check passing in both. The top run
+at tt took 3982 s of CPU in the rehearsal of commit 5d66daf on an earlier
+machine of this kind.
 
 The two configurations run side by side, and the core configuration is pinned
 to CPU 0. In the rehearsal of 19e9fa8 it ended after 13.5 minutes, while the
