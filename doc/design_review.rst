@@ -435,6 +435,7 @@ top testbench and the other testbenches of CI phase by phase.
        minutes, and its simulations took about 608 CPU minutes, which 8 cores
        cannot finish in under 76 minutes. A rehearsal of the same simulations
        5 minutes later took 49.4 minutes, with 1.6 times less CPU for the same
-       work, and a third, of commit 0135a00, took 62.2 minutes. The top runs, 62% of the CPU, must take less.
+       work, and a third, of commit 0135a00, took 62.2 minutes. The top
+       runs, 62% of the CPU, must take less.
      - CI wall time and each testbench's CPU minutes in the README, from the
        CI rehearsal of commit 19e9fa8.

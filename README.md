@@ -181,11 +181,11 @@ built yet. Its simulations took about 608 CPU minutes, so 8 cores need at least
 two transistor widths of clock_gen (tried and reverted, see the design
 failures), started 5 minutes later on the same machine and took 49.4 minutes
 (2961 s), with 361 CPU minutes for the same simulations. The same work cost 1.6
-times the CPU in the first run, so CI takes 49 to 81 minutes here by these two
-runs. A third clean-clone run, of commit 0135a00 (the same circuits, testbenches
-and pending list), took 62.2 minutes (3732 s) with 445 CPU minutes of
-simulation in the main configuration, and ended with `SIGNOFF OPEN` for cotter
-and `SIGNOFF PASS` for cotter_core, the lock check passing in both. The top run
+times the CPU in the first run. A third clean-clone run, of commit 0135a00 (the
+same circuits, testbenches and pending list), took 62.2 minutes (3732 s) with
+445 CPU minutes of simulation in the main configuration, and ended with
+`SIGNOFF OPEN` for cotter and `SIGNOFF PASS` for cotter_core, the lock check
+passing in both. By these three runs CI takes 49 to 81 minutes here. The top run
 at tt took 3982 s of CPU in the rehearsal of commit 5d66daf on an earlier
 machine of this kind.
 
@@ -214,7 +214,8 @@ rehearsal of 19e9fa8 (ngspice rusage):
 
 `make test` also draws the core and builds its merged extracted netlist
 (`make layout`, `make merged`). Two more targets run outside CI. `make plot`
-redraws `doc/sha_core_layout.png` from the drawn core, and `make crossed` runs the short testbenches at the crossed corners, two at a time
+redraws `doc/sha_core_layout.png` from the drawn core, and `make crossed` runs
+the short testbenches at the crossed corners, two at a time
 (about 130 CPU minutes), and rewrites the table of the crossed-corner page in
 `doc/`.
 
