@@ -3,6 +3,7 @@
 PYTHON ?= python3
 RTL_BUILD := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORE_CONFIG := signoff/cotter_core.toml
 TOP_RUN := build/signoff/cotter.sim.top/spec/top/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUT := build/gds/sha_core.gds
@@ -38,23 +39,12 @@ test: setup all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-# The configurations run side by side, the core's pinned to one CPU, so it
-# adds one simulation at a time to the main configuration's one a core.
-# Each log is printed when its run ends.
-CORE_CPU := 0
-
+# Run the configurations one after the other, the short core one first, and
+# go on after a failure so that both reports are printed
 signoff: $(LAYOUT) $(MERGED)
-	@mkdir -p build
-	@pids=""; for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		pin=""; [ $$name = cotter_core ] && pin="taskset -c $(CORE_CPU)"; \
-		echo "== signoff run $$config $${pin:+(pinned to CPU $(CORE_CPU))}, log in build/$$name.signoff.log"; \
-		$$pin signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!:$$name"; \
-	done; \
-	status=0; for entry in $$pids; do \
-		pid=$${entry%%:*}; name=$${entry#*:}; \
-		wait $$pid || status=1; \
-		echo "== signoff run $$name ended"; cat build/$$name.signoff.log; \
+	@status=0; for config in $(CORE_CONFIG) $(filter-out $(CORE_CONFIG),$(CONFIGS)); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
 	done; \
 	exit $$status
 

@@ -560,5 +560,65 @@ top run at tt 1753 s against 2784 s. The two commits differ in two transistor
 widths, so the same work cost 1.6 times the CPU time during the first
 rehearsal, for a reason that cannot be seen from inside the machine. A third
 run, of commit 0135a00 with the circuits of 19e9fa8, took 62.2 minutes (3732 s)
-and 445 CPU minutes. By these three runs CI takes 49 to 81 minutes here. Not
-mended in this landing.
+and 445 CPU minutes. By these three runs CI takes 49 to 81 minutes here. The
+CI run that landed commit 903d069 took 53.2 minutes (3191 s).
+
+Time step control traded for CI time
+------------------------------------
+
+A search for CPU time in the solver settings kept none of them. Each run below
+is a deck of the clean-clone CI run of commit 0135a00, rerun on its own with
+one setting changed, and its CPU time is ngspice's rusage. The runs are
+deterministic, so the trtol=40 figures are those of that CI run. Every run
+shared the 8 cores with up to seven others, so the CPU times compare only
+roughly.
+
+On the first 700 ns of the top testbench, 27% of the time points were rejected
+by the truncation error test and none by Newton iteration, because itl4=40 left
+the run unchanged to the last point. A maximum step of 0.5 ns instead of 0.2 ns
+and gear order 3 each saved under 2%. chgtol=1e-13 stopped at 699 ns with a
+time step too small. Trapezoidal integration took 196 s against 294 s, but its
+held samples moved by up to 0.97 mV against gear's.
+
+trtol sets the step almost alone. The top testbench at trtol=80 took half the
+CPU time of trtol=40, ended calibration at code 29 instead of 30, and read SFDR
+at 63.8 dB instead of 69.6 dB. On the sampling testbench trtol=80 read about
+3 ps of skew on each of four mismatch samples, whatever their skew at
+trtol=40. trtol=40 therefore stays.
+
+The tighter runs show what trtol=40 itself costs in accuracy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol
+     - Top at tt: SFDR
+     - Skew, tt without mismatch
+     - Skew, mismatch samples 1 to 4
+     - Sampling CPU, sample 1
+   * - 40
+     - 69.61 dB (1974 s)
+     - 0.20 ps
+     - 2.26, 0.74, 0.27, 1.10 ps
+     - 153 s
+   * - 10
+     - 70.50 dB (2350 s)
+     - 0.48 ps
+     - 0.96, 0.76, 0.30, 0.81 ps
+     - 233 s
+   * - 1
+     - not run
+     - 0.93 ps
+     - 1.55, 1.39, 0.70, 1.32 ps
+     - 480 s
+
+At trtol=40 the top testbench reads SFDR at tt 0.9 dB below the trtol=10 run,
+with the same final code. The sampling delays of both channels still move by
+about 10 ps from trtol=40 to 1, and the skew by up to 0.7 ps on a sample. The
+four samples spread by 0.85 ps (one sigma) at trtol=40 and 0.37 ps at trtol=1,
+so on these samples the step control adds to the skew row's sigma rather than
+hiding part of it. The offsets moved by less than 0.02 mV. Without mismatch the
+skew at trtol=1 is 0.93 ps, B after A, where the trtol=40 run reads 0.20 ps. The
+corners read 4.0, 5.2 and 2.6 ps at trtol=40 (ss_hot, ss_cold, ff_cold), which
+is not traced yet. A tight run of every testbench would take two to three times
+the CPU, more than CI can hold.

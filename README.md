@@ -189,17 +189,18 @@ passing in both. By these three runs CI takes 49 to 81 minutes here. The top run
 at tt took 3982 s of CPU in the rehearsal of commit 5d66daf on an earlier
 machine of this kind.
 
-The two configurations run side by side, and the core configuration is pinned
-to CPU 0. In the rehearsal of 19e9fa8 it ended after 13.5 minutes, while the
-main configuration's top runs shared the other cores. A CI run with the two
-configurations one after the other was not made. Estimated from the parts of
-that run, side by side the core configuration's 17 CPU minutes cost the main
-one about 2 minutes of the 8 cores, and one after the other it would add its
-DRC and its settle runs, about 5 minutes on free cores. signoff starts the
-main configuration's runs in the order of its rows: the eight top runs, the
-settle, loops, startup and noise runs of the locked rows, then the memory and
-comparator runs, then the 24 sampling runs. Each testbench's CPU time in the
-rehearsal of 19e9fa8 (ngspice rusage):
+The two configurations run one after the other, the core configuration first.
+On a fresh clone with the cores free, `signoff run signoff/cotter_core.toml`
+took 2.0 minutes of wall time and 7.7 CPU minutes, its DRC decks a few seconds
+and its four settle runs 7.3 CPU minutes. Side by side and pinned to CPU 0, as
+it ran in the rehearsals of 19e9fa8 and 0135a00, the same configuration took
+13.5 and 10.0 minutes, its settle runs 12.6 and 9.5 CPU minutes, and those
+minutes came out of the main configuration's 8 cores. One after the other is
+therefore no slower, and the core configuration no longer slows a top run.
+signoff starts the main configuration's runs in the order of its rows: the eight
+top runs, the settle, loops, startup and noise runs of the locked rows, then the
+memory and comparator runs, then the 24 sampling runs. Each testbench's CPU time
+in the rehearsal of 19e9fa8 (ngspice rusage):
 
 | Bench | Runs in CI | CPU minutes at tt | CPU minutes, all runs |
 |---|---|---|---|
