@@ -425,19 +425,17 @@ top testbench and the other testbenches of CI phase by phase.
        their rows need.
      - high
      - The two configurations run one after the other, because the core
-       configuration takes 2.0 minutes alone and about 10 to 13 minutes of
-       one CPU beside the main one. The
-       sampling and settle testbenches start their clocks later, the
-       comparator's probe stops just after its strobe, the top testbench's
-       trimmed windows follow cal_done, and the memory and comparator rows
-       come before the sampling rows, so that their long runs start first.
-       One transient for the comparator, a shorter memory testbench, KLU
-       on the top testbench and looser time step control were tried and not
-       kept (see the design failures). Not closed: the rehearsal of commit 19e9fa8 took 80.9
-       minutes, and its simulations took about 608 CPU minutes, which 8 cores
-       cannot finish in under 76 minutes. A rehearsal of the same simulations
-       5 minutes later took 49.4 minutes, with 1.6 times less CPU for the same
-       work, and a third, of commit 0135a00, took 62.2 minutes. The top
-       runs, 62% of the CPU, must take less.
+       configuration takes 2.0 minutes alone and 10 to 13 minutes of one
+       CPU beside the main one. The sampling and settle testbenches
+       start their clocks later, the comparator's probe stops just after
+       its strobe, the top testbench's trimmed windows follow cal_done,
+       and the memory and comparator rows come before the sampling rows,
+       so that their long runs start first. One transient for the
+       comparator, a shorter memory testbench, KLU on the top testbench
+       and looser time step control were tried and not kept (see the
+       design failures). The clean-clone CI run of commit 05f165e took
+       56.0 minutes. Of five CI runs of these testbenches, one (the
+       rehearsal of 19e9fa8) took 80.9 minutes, because the same work
+       cost 1.6 times the CPU there.
      - CI wall time and each testbench's CPU minutes in the README, from the
-       CI rehearsal of commit 19e9fa8.
+       CI run of commit 05f165e and the rehearsal of commit 19e9fa8.

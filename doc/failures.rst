@@ -561,7 +561,11 @@ widths, so the same work cost 1.6 times the CPU time during the first
 rehearsal, for a reason that cannot be seen from inside the machine. A third
 run, of commit 0135a00 with the circuits of 19e9fa8, took 62.2 minutes (3732 s)
 and 445 CPU minutes. By these three runs CI takes 49 to 81 minutes here. The
-CI run that landed commit 903d069 took 53.2 minutes (3191 s).
+CI run that landed commit 903d069 took 53.2 minutes (3191 s), and a clean-clone
+run of commit 05f165e, with the configurations one after the other, 56.0
+minutes (3357 s) and 386 CPU minutes. No setting of the solver gave back CPU
+time without moving the figures (next note), so a run as slow as the first
+still ends after 75 minutes.
 
 Time step control traded for CI time
 ------------------------------------

@@ -173,45 +173,47 @@ of CPU for the top run). It printed every row of the top testbench with its
 status, gain_mismatch and sfdr_stretch missed among them, drew the spectrum and
 exited 0. The bench allows 80 minutes.
 
-CI took 80.9 minutes (4856 s) of wall time on 8 cores in the clean-clone
-rehearsal of commit 19e9fa8. That is inside CI's limit of 120 minutes but over
-the 75 minutes that CI should take while parts of the specification are not
-built yet. Its simulations took about 608 CPU minutes, so 8 cores need at least
-76 minutes in any order. A rehearsal of commit f7dfa74, which differs only in
-two transistor widths of clock_gen (tried and reverted, see the design
-failures), started 5 minutes later on the same machine and took 49.4 minutes
-(2961 s), with 361 CPU minutes for the same simulations. The same work cost 1.6
-times the CPU in the first run. A third clean-clone run, of commit 0135a00 (the
-same circuits, testbenches and pending list), took 62.2 minutes (3732 s) with
-445 CPU minutes of simulation in the main configuration, and ended with
-`SIGNOFF OPEN` for cotter and `SIGNOFF PASS` for cotter_core, the lock check
-passing in both. By these three runs CI takes 49 to 81 minutes here. The top run
-at tt took 3982 s of CPU in the rehearsal of commit 5d66daf on an earlier
-machine of this kind.
+CI took 56.0 minutes (3357 s) of wall time on 8 cores in a clean-clone run of
+commit 05f165e with an empty HOME, and exited 0. The core configuration ended
+with `SIGNOFF PASS` after 2.3 minutes, and the main one with `SIGNOFF OPEN`,
+every failing item on the pending list, the lock check passing in both. The
+main configuration's simulations took 386 CPU minutes and its spec check 53.7
+minutes. Its SFDR figures and the figures of its failing rows were the same as
+in the runs of 19e9fa8 and 0135a00. Earlier clean-clone runs of the same
+circuits and testbenches took 80.9 minutes (commit 19e9fa8, 608 CPU minutes
+with both configurations), 49.4 minutes (f7dfa74, two transistor widths apart,
+361) and 62.2 minutes (0135a00, 445), and the CI run that landed commit 903d069
+took 53.2 minutes. The same work cost up to 1.6 times the CPU from one run to
+the next, so CI takes 49 to 81 minutes here. In a run as slow as that of
+19e9fa8 the main configuration's 591 CPU minutes alone would keep 8 cores busy
+for 74 minutes, so such a run would still end after 75 minutes. The top run at
+tt took 3982 s of CPU in the rehearsal of commit 5d66daf on an earlier machine
+of this kind.
 
-The two configurations run one after the other, the core configuration first.
-On a fresh clone with the cores free, `signoff run signoff/cotter_core.toml`
-took 2.0 minutes of wall time and 7.7 CPU minutes, its DRC decks a few seconds
-and its four settle runs 7.3 CPU minutes. Side by side and pinned to CPU 0, as
-it ran in the rehearsals of 19e9fa8 and 0135a00, the same configuration took
-13.5 and 10.0 minutes, its settle runs 12.6 and 9.5 CPU minutes, and those
-minutes came out of the main configuration's 8 cores. One after the other is
-therefore no slower, and the core configuration no longer slows a top run.
-signoff starts the main configuration's runs in the order of its rows: the eight
-top runs, the settle, loops, startup and noise runs of the locked rows, then the
-memory and comparator runs, then the 24 sampling runs. Each testbench's CPU time
-in the rehearsal of 19e9fa8 (ngspice rusage):
+The two configurations run one after the other, the core configuration first. On
+a fresh clone with the cores free, `signoff run signoff/cotter_core.toml` took
+2.0 minutes of wall time and 7.7 CPU minutes, its DRC decks a few seconds and
+its four settle runs 7.3 CPU minutes. Side by side and pinned to CPU 0, as it
+ran in the rehearsals of 19e9fa8 and 0135a00, the same configuration took 13.5
+and 10.0 minutes, its settle runs 12.6 and 9.5 CPU minutes, and those minutes
+came out of the main configuration's 8 cores. One after the other is therefore
+no slower, and the core configuration no longer slows a top run. signoff starts
+the main configuration's runs in the order of its rows: the eight top runs, the
+settle, loops, startup and noise runs of the locked rows, then the memory and
+comparator runs, then the 24 sampling runs. Each testbench's CPU time (ngspice
+rusage) in the CI run of 05f165e, and in the slowest run, the rehearsal of
+19e9fa8:
 
-| Bench | Runs in CI | CPU minutes at tt | CPU minutes, all runs |
-|---|---|---|---|
-| top | 8 (4 corners, 4 mismatch samples) | 46.4 | 365.5 (38.9 to 50.3 a run) |
-| sampling | 24 (4 corners, 20 mismatch samples) | 4.6 | 122.5 |
-| memory | 4 | 11.2 | 47.2 |
-| comparator | 8 (4 corners, 4 mismatch samples) | 5.2 | 43.0 |
-| settle | 4, and 4 more in the core configuration | 2.7 | 12.4, and 12.6 |
-| loops | 4 | 0.1 | 0.4 |
-| noise | 4 | 0.1 | 0.2 |
-| startup | 4 | 0.01 | 0.03 |
+| Bench | Runs in CI | CPU minutes at tt | CPU minutes, all runs | All runs, 19e9fa8 |
+|---|---|---|---|---|
+| top | 8 (4 corners, 4 mismatch samples) | 29.7 | 235.7 (25.0 to 33.6 a run) | 365.5 |
+| sampling | 24 (4 corners, 20 mismatch samples) | 3.2 | 80.8 | 122.5 |
+| memory | 4 | 7.8 | 32.8 | 47.2 |
+| comparator | 8 (4 corners, 4 mismatch samples) | 3.2 | 27.9 | 43.0 |
+| settle | 4, and 4 more in the core configuration | 2.3 | 8.7, and 7.4 | 12.4, and 12.6 |
+| loops | 4 | 0.06 | 0.3 | 0.4 |
+| noise | 4 | 0.03 | 0.1 | 0.2 |
+| startup | 4 | 0.01 | 0.02 | 0.03 |
 
 `make test` also draws the core and builds its merged extracted netlist
 (`make layout`, `make merged`). Two more targets run outside CI. `make plot`
