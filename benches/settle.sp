@@ -3,7 +3,9 @@
 .include netlist/cotter.spice
 
 * One clock high phase is stretched so that the hold starting at t_step lasts
-* about 40 ns. The channel holding there sampled +FS and the one before it -FS.
+* about 40 ns. The input steps from -FS to +FS 9 to 8 ns before t_step, so the
+* stretched hold holds +FS after a hold of +FS: no full-scale step lies between
+* the two held outputs. The hold before those two held -FS.
 * x_cm follows vcmx, which settles with a 40 ns tail from the bias start-up
 * whether the clock runs or not, so t_step stays at a fixed time after the ramp.
 * The clock starts 120 ns ahead of it, enough for the switched-capacitor nodes:
@@ -65,7 +67,8 @@ if t_b < t_a
   let t_hold = t_b
 end
 
-* Settling to 0.1% of the 1 V step
+* Settling: the last time the output is 1 mV (0.1% of full scale) from its value
+* 40 ns after t_step
 let vout = v(voutp) - v(voutn)
 let t_end = t_step + 40n
 meas tran v_final find vout at=$&t_end

@@ -439,3 +439,10 @@ top testbench and the other testbenches of CI phase by phase.
        cost 1.6 times the CPU there.
      - CI wall time and each testbench's CPU minutes in the README, from the
        CI run of commit 05f165e and the rehearsal of commit 19e9fa8.
+   * - T7
+     - The README left the calibration input's sign unstated, though a -FS
+       input misleads the search, and called the settle figures a full-scale
+       step's.
+     - low
+     - The README states the +FS input and what the settle testbench holds.
+     - The README.

@@ -55,7 +55,7 @@ marked open stand in `signoff/pending` with their reason.
 | gain_mismatch_untrimmed (reported) |  | 0.143 / 0.267 / 0.410 / 0.351 | 0.173, 0.153, 0.169, 0.206 | 0.699 / 0.087 / 0.006 / 0.423 | 0.866, 0.158, 0.654, 0.649 | top | reported |
 | power | at most 20 mW | 19.03 at tt |  | 18.86 at tt |  | top | met |
 | trim_step (own) | 0.4 to 1.2% | 0.557 / 0.739 / 0.543 / 0.790 |  | 0.551 / 0.741 / 0.542 / 0.784 |  | top | met |
-| settle | at most 8 ns | 4.09 / 6.23 / 4.70 / 2.96 |  | 4.02 / 6.17 / 4.58 / 2.79 |  | settle | met |
+| settle (a hold of +FS after a hold of +FS) | at most 8 ns | 4.09 / 6.23 / 4.70 / 2.96 |  | 4.02 / 6.17 / 4.58 / 2.79 |  | settle | met |
 | ota_pm | at least 60 deg | 82.8 / 78.9 / 79.9 / 85.1 |  | 82.8 / 78.9 / 79.9 / 85.1 |  | loops | met |
 | boost_n_pm | at least 45 deg | 59.1 / 61.0 / 59.9 / 58.1 |  | 59.1 / 61.0 / 59.9 / 58.1 |  | loops | met |
 | boost_p_pm | at least 45 deg | 80.0 / 80.7 / 79.9 / 79.8 |  | 80.0 / 80.7 / 79.9 / 79.8 |  | loops | met |
@@ -112,9 +112,11 @@ core. The extraction lists every gate finger as a device, 583 in all, which made
 the testbenches run 2.2 times longer than on the schematic, so
 `layout/merge_fingers.py` merges the parallel fingers into 103 devices first
 (`make merged`). Both configurations simulate that netlist. In the CI rehearsal
-of commit 19e9fa8 the core configuration passed (DRC 0 errors, LVS match) and
-the extracted core settled in 4.09, 6.23, 4.70 and 2.96 ns at tt, ss_hot,
-ss_cold and ff_cold.
+of commit 19e9fa8 the core configuration passed (DRC 0 errors, LVS match), and
+in the settle testbench's stretched hold, which holds +FS after a hold of +FS
+(no full-scale step between the held outputs), the extracted core settled to
+within 1 mV of its final value 4.09, 6.23, 4.70 and 2.96 ns after the hold began
+at tt, ss_hot, ss_cold and ff_cold.
 
 The first drawing routed A's and B's wiring with a track allocator that stacked
 each A net and its B image with A always below B, and with its extracted core
@@ -238,8 +240,10 @@ the short testbenches at the crossed corners, two at a time
 
 cal_fsm has the ports clk (from clk_cal), rst_n (asserted asynchronously,
 released through two flip-flops), cmp, cmp_en, trim[5:0] (32 in reset) and
-cal_done. The synthesised logic sits beside the analog macro, so the top
-testbench runs the RTL through d_cosim with bridges at the dvdd pins.
+cal_done. From the release of rst_n until cal_done rises, the input must be held
+at +FS DC, with vinp 0.5 V above vinn. With -FS or no input the search fails.
+The synthesised logic sits beside the analog macro, so the top testbench runs
+the RTL through d_cosim with bridges at the dvdd pins.
 
 ## Timing
 
@@ -288,7 +292,7 @@ the channels unequal memory of each other's held output.
 |---|---|---|
 | top | The whole circuit with cal_fsm in d_cosim, a 25 ohm source per side, the next-stage load on next_a and next_b | SFDR, spur at fs/2 minus fin, fs/2 tone, calibration cycles, gain mismatch before and after trim, offset, trim step, power |
 | sampling | The whole circuit with trim at 32, zero input and sawtooth inputs of both slopes, 20 mismatch samples | offset of each channel and their difference, sampling skew |
-| settle | The whole circuit with one hold stretched to 40 ns after a full-scale step | settling time, x_cm in hold, the order of the clock edges |
+| settle | The whole circuit with one hold stretched to 40 ns, holding +FS after a hold of +FS (no full-scale step between the held outputs) | settling time, x_cm in hold, the order of the clock edges |
 | loops | AC loop gain of the OTA, boosters and CMFB in hold, and of the comparator preamplifier in auto-zero | phase margins, DC gain, beta times GBW, saturation margins |
 | startup | bias_gen alone with 100 ns, 1 us and 1 ms supply ramps | start-up time, references |
 | noise | Two .noise runs with the switches frozen in track and in hold | SNR estimate |
